@@ -1,0 +1,27 @@
+gigbuf start-up from a 10 us supply ramp at 1.0 V in
+.include $ROOT/spice/gb_amp.spice
+.include $ROOT/spice/gigbuf.spice
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+ibias vdd ibias pwl(0 0 10u 10u)
+vsrc src 0 1.0
+rsrc src in 1k
+vswap swapsrc 0 0
+rswap swapsrc swap 1k
+
+xdut vdd vss in out ibias swap gigbuf
+rload out load 10k
+cload out 0 20p
+vload load 0 1.65
+
+.options reltol=1e-4 method=gear gshunt=1e-10
+.control
+set num_threads=1
+save v(src) v(out) v(vdd)
+tran 10n 30u 0 20n uic
+meas tran vend find v(out) at=30u
+let error_mv = abs(vend - 1.0)*1e3
+print error_mv
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Product measurements of the gigbuf buffer from ngspice raw files."""

@@ -1,0 +1,31 @@
+* gigbuf amplifier, feedback open
+
+.subckt gb_amp vdd vss inp inm out ibias swap
+
+xbias vdd vss ibias ptail pcas ncas nsink iabp iabn gb_bias
+xtmctl vdd vss swap sw swb gb_tmctl
+xcore vdd vss inp inm sw swb ptail pcas fold_a fold_b dio gp cp gb_core
+xfold vss fold_a fold_b sw swb nsink ncas dion gn cn gb_fold
+xabctl vdd vss dio dion gp gn iabp iabn gb_abctl
+xout vdd vss gp gn cp cn out gb_out
+
+* estimated wire loads between blocks
+xw1 fold_a vss cparasitic c=40f
+xw2 fold_b vss cparasitic c=40f
+xw3 dio vss cparasitic c=20f
+xw4 dion vss cparasitic c=20f
+xw5 gp vss cparasitic c=30f
+xw6 gn vss cparasitic c=30f
+xw7 cp vss cparasitic c=30f
+xw8 cn vss cparasitic c=30f
+xw9 sw vss cparasitic c=40f
+xw10 swb vss cparasitic c=40f
+xw11 out vss cparasitic c=50f
+xw12 ptail vss cparasitic c=20f
+xw13 pcas vss cparasitic c=20f
+xw14 ncas vss cparasitic c=20f
+xw15 nsink vss cparasitic c=20f
+xw16 iabp vss cparasitic c=20f
+xw17 iabn vss cparasitic c=20f
+
+.ends gb_amp
