@@ -2,7 +2,7 @@
 
 .subckt gb_abctl vdd vss dio dion gp gn iabp iabn
 
-* floating class-AB pair, 25 uA each at rest
+* floating class-AB pair, 20 uA (PMOS) and 30 uA (NMOS) at rest
 XMabp gn iabp gp vdd sg13_hv_pmos w=10u l=0.5u ng=5
 XMabn gp iabn gn vss sg13_hv_nmos w=5u l=0.5u ng=5
 
@@ -11,11 +11,12 @@ XMabn gp iabn gn vss sg13_hv_nmos w=5u l=0.5u ng=5
 XMfp dion iabp dio vdd sg13_hv_pmos w=10u l=0.5u ng=5
 XMfn dio iabn dion vss sg13_hv_nmos w=10u l=0.5u ng=10
 
-* PMOS stack: one output PMOS finger, then two fifths of the floating PMOS
+* PMOS stack: a tenth of the output PMOS in width for a fifteenth of its current, because
+* it sits at 0.75 V of Vds against 1.65 V; then two fifths of the floating PMOS
 XMsp1 xp xp vdd vdd sg13_hv_pmos w=15u l=0.5u ng=2
 XMsp2 iabp iabp xp vdd sg13_hv_pmos w=4u l=0.5u ng=2
 
-* NMOS stack: one output NMOS finger, then two fifths of the floating NMOS
+* NMOS stack: the same ratios to the output NMOS and the floating NMOS
 XMsn1 xn xn vss vss sg13_hv_nmos w=6u l=0.5u ng=1
 XMsn2 iabn iabn xn vss sg13_hv_nmos w=2u l=0.5u ng=2
 

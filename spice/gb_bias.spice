@@ -13,11 +13,11 @@ XMpref ptail ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 XMsink_p nsink ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 XMsink nsink nsink vss vss sg13_hv_nmos w=24u l=6u ng=3
 
-* NMOS cascode gate, sized to leave about 0.3 V across the sinks
+* NMOS cascode gate, sized to leave about 0.37 V across the sinks
 XMncas_p ncas ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 XMncas ncas ncas vss vss sg13_hv_nmos w=1u l=1.8u ng=1
 
-* PMOS cascode gate, sized to leave about 0.35 V across the mirror
+* PMOS cascode gate, sized to leave about 0.33 V across the mirror
 XMpcas_n pcas nsink vss vss sg13_hv_nmos w=24u l=6u ng=3
 XMpcas pcas pcas vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 

@@ -9,24 +9,24 @@ XMtail tail ptail vdd vdd sg13_hv_pmos w=96u l=2u ng=12
 XMpa fold_a ga tail tail sg13_hv_pmos w=160u l=1.5u ng=16
 XMpb fold_b gb tail tail sg13_hv_pmos w=160u l=1.5u ng=16
 
-* gate switches, normal mode: inp to ga, inm to gb (under 1 kOhm at 1.6 V in)
-XMgan inp swb ga vss sg13_hv_nmos w=8u l=0.5u ng=2
-XMgap inp sw ga vdd sg13_hv_pmos w=8u l=0.5u ng=2
-XMgbn inm swb gb vss sg13_hv_nmos w=8u l=0.5u ng=2
-XMgbp inm sw gb vdd sg13_hv_pmos w=8u l=0.5u ng=2
+* gate switches, normal mode: inp to ga, inm to gb (780 Ohm at 1.6 V in, ss_hot)
+XMgan inp swb ga vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgap inp sw ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
+XMgbn inm swb gb vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgbp inm sw gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * gate switches, swapped: inp to gb, inm to ga
-XMgcn inp sw gb vss sg13_hv_nmos w=8u l=0.5u ng=2
-XMgcp inp swb gb vdd sg13_hv_pmos w=8u l=0.5u ng=2
-XMgdn inm sw ga vss sg13_hv_nmos w=8u l=0.5u ng=2
-XMgdp inm swb ga vdd sg13_hv_pmos w=8u l=0.5u ng=2
+XMgcn inp sw gb vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgcp inp swb gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
+XMgdn inm sw ga vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgdp inm swb ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * load mirror, 50 uA each, gates on the diode-side cascode drain. L sets its offset share,
-* W keeps Vdsat near 0.2 V for headroom above gp at ss_hot
+* W keeps Vdsat near 0.23 V for headroom above gp at ss_hot
 XMma ma dio vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 XMmb mb dio vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 
-* mirror swap switches at the cascode sources, about 300 Ohm, 15 mV at 50 uA
+* mirror swap switches at the cascode sources, about 340 Ohm, 17 mV at 50 uA
 XMsad cpd sw ma vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMsbo cp sw mb vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMsao cp swb ma vdd sg13_hv_pmos w=20u l=0.5u ng=2

@@ -2,11 +2,11 @@
 
 .subckt gb_fold vss fold_a fold_b sw swb nsink ncas dion gn cn
 
-* folding sinks, 80 uA each (the whole tail plus margin), Vdsat about 0.2 V, long for matching
+* folding sinks, 80 uA each (the whole tail plus margin), Vdsat about 0.22 V, long for matching
 XMsa fold_a nsink vss vss sg13_hv_nmos w=192u l=6u ng=24
 XMsb fold_b nsink vss vss sg13_hv_nmos w=192u l=6u ng=24
 
-* swap switches at the cascode sources, about 250 Ohm at 50 uA
+* swap switches at the cascode sources, about 180 Ohm, 9 mV at 50 uA
 XMsao cn swb fold_a vss sg13_hv_nmos w=10u l=0.5u ng=2
 XMsbd cnd swb fold_b vss sg13_hv_nmos w=10u l=0.5u ng=2
 XMsad cnd sw fold_a vss sg13_hv_nmos w=10u l=0.5u ng=2

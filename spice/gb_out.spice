@@ -2,7 +2,7 @@
 
 .subckt gb_out vdd vss gp gn cp cn out
 
-* output devices, 150 uA at rest, 15 times the stack fingers
+* output devices, 150 uA at rest, ten times the stack diodes in width
 XMop out gp vdd vdd sg13_hv_pmos w=150u l=0.5u ng=15
 XMon out gn vss vss sg13_hv_nmos w=60u l=0.5u ng=15
 

@@ -2,7 +2,7 @@
 
 .subckt gb_tmctl vdd vss swap sw swb
 
-* weak pull-down, about 5 uA with the pin high, so an open pin means normal mode
+* weak pull-down, 4 to 8 uA with the pin high, so an open pin means normal mode
 XMpull swap vdd vss vss sg13_hv_nmos w=0.5u l=20u ng=1
 
 * swb = not swap
