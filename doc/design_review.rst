@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With the Miller currents entering at the cascode sources, the two non-dominant poles form a lightly damped pair near 100 MHz. Where the loop phase reaches -180 degrees the loop gain is about gm(pair device) / (gm(NMOS cascode) + gm(PMOS cascode)), about 0.7 with 20 uA cascodes, while the phase margin at the unity crossing still reads about 80 degrees.
      - high
      - Cascode branches at 50 uA and wide cascodes, so their summed gm is about four times that of one pair device. A gain-margin row of at least 10 dB with 5 pF and 30 pF.
-     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The 10 mV step with 5 pF at ff_cold and ss_hot, outside CI, has not been run yet.
+     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures are 72.4 degrees and 15.6 dB, both at ff_cold. The 10 mV step with 5 pF at ff_cold and ss_hot, outside CI, has not been run yet.
    * - R2
      - With 50 uA sinks under a 60 uA tail, the rising edge at ss_hot slews at about 3 V/us and the sink that takes the whole tail cuts off its cascode.
      - medium

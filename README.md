@@ -44,8 +44,8 @@ Every figure comes from `signoff run signoff/gigbuf.toml` on the schematic (no l
 | Input offset, 3-sigma, 1.0 V in | at most 6 mV | 3.14 mV | ss_hot |
 | Test-mode readback error, every sample | within 0.5 mV | 0.072 mV | ss_hot |
 | Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 90.8 dB | ss_hot, 0.3 V |
-| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.3 deg | ff_cold, 30 pF |
-| Gain margin, same cases | at least 10 dB | 15.7 dB | ff_cold, 5 pF |
+| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.4 deg | ff_cold, 30 pF |
+| Gain margin, same cases | at least 10 dB | 15.6 dB | ff_cold, 5 pF |
 | Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.33 us | ss_hot |
 | Supply current, in and out at 1.65 V | at most 500 uA | 382 uA | tt |
 | Output quiescent current over typical | 0.5 to 2 | 0.86 to 1.16 | ss_hot, ff_cold |
