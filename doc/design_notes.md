@@ -24,6 +24,6 @@ The mirror's Vsg is larger than the output PMOS's, so dio sits about 0.2 V below
 
 ## Operating point not found at the cold corners
 
-Every bench logged failed gmin stepping, and at ss_cold and ff_cold source stepping failed too. ngspice then fell back to a transient operating point. In the follower benches that still reached the right state, but a 30-sample offset run at ff_cold lost 7 samples to 'timestep too small', and the first gain bench, which opened the loop with a 1 TH inductor, settled into an open-loop state at ss_cold and read -127 dB. The PSP devices do not take part in ngspice's gmin stepping, so every node is now shunted by 1e-10 S (`gshunt`, 10 GOhm to ground). With 1e-11 S the ss_cold runs at reltol = 1e-5 still fell back. With 1e-10 S source stepping finished in all 153 operating points of the offset, gain, function, settle, stability, noise and supply benches at the four corners. Its effect is far below the figures: about 240 pA into gp, under 1 uV at the input, and 0.004 dB of gain.
+Every bench logged failed gmin stepping, and at ss_cold and ff_cold source stepping failed too. ngspice then fell back to a transient operating point. In the follower benches that still reached the right state, but a 30-sample offset run at ff_cold lost 7 samples to 'timestep too small', and the first gain bench, which opened the loop with a 1 TH inductor, settled into an open-loop state at ss_cold and read -127 dB. The PSP devices do not take part in ngspice's gmin stepping, so every node is now shunted by 1e-10 S (`gshunt`, 10 GOhm to ground). With 1e-11 S the ss_cold runs at reltol = 1e-5 still fell back. With 1e-10 S no operating point fell back to the transient in 153 runs of the offset, gain, function, settle, stability, noise and supply benches at the four corners, and the sign-off run reports no fallback. Its effect is far below the figures: about 240 pA into gp, under 1 uV at the input, and 0.004 dB of gain.
 
 The gain bench no longer opens the loop with an inductor. It drives a 1 V AC source in series with the inm gate, so the loop stays closed at DC and the operating point is the follower's own, and at 1 Hz the gate draws no current, so -v(out)/v(inm) is the open-loop gain.
