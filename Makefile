@@ -1,12 +1,15 @@
 # gigbuf: sg13_hv class-AB test-bus buffer
 
 PYTHON_BASE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gigbuf.toml
+CORE_CONFIG := signoff/gb_core.toml
+CORE_GDS := build/gds/gb_core.gds
 TT_BENCHES := function supply settle gain stability offset
 
-.PHONY: all venv char sim test check clean
+.PHONY: all venv char sim layout extract crossings review test check clean
 
 all: check
 
@@ -27,11 +30,31 @@ sim: $(PYTHON)
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# the drawn core, its own rule script and its picture
+layout: $(PYTHON)
+	$(PYTHON_EXE) layout/gb_core.py --gds $(CORE_GDS)
+	$(PYTHON) layout/kit_rules.py $(CORE_GDS) gb_core
+
+# extracted core, which every bench of both configurations simulates
+extract: layout
+	signoff extract $(CORE_CONFIG) gb_core
+
+# outside CI: range crossings and headroom, into doc/crossings.md
+crossings: $(PYTHON)
+	$(PYTHON) crossings/crossings.py
+
+# outside CI: small-step ringing and the offset split by mismatch group
+review: $(PYTHON)
+	signoff sim crossings/crossings.toml smallstep --corner ff_cold
+	signoff sim crossings/crossings.toml smallstep --corner ss_hot
+	$(PYTHON) crossings/offset_groups.py --corner ss_hot --samples 30
+
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q
 
-check: test
+check: test layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 clean:
 	rm -rf build

@@ -23,25 +23,9 @@ vload load 0 1.65
 set num_threads=1
 op
 
-* headroom of every stacked device, Vds - Vdsat in V
-let margin_tail = @n.xdut.xcore.xmtail.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmtail.nsg13_hv_pmos[vdss]
-let margin_pair_a = @n.xdut.xcore.xmpa.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpa.nsg13_hv_pmos[vdss]
-let margin_pair_b = @n.xdut.xcore.xmpb.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmpb.nsg13_hv_pmos[vdss]
-let margin_mirror_a = @n.xdut.xcore.xmma.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmma.nsg13_hv_pmos[vdss]
-let margin_mirror_b = @n.xdut.xcore.xmmb.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmmb.nsg13_hv_pmos[vdss]
-let margin_pcas_diode = @n.xdut.xcore.xmcd.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmcd.nsg13_hv_pmos[vdss]
-let margin_pcas_out = @n.xdut.xcore.xmco.nsg13_hv_pmos[vds] - @n.xdut.xcore.xmco.nsg13_hv_pmos[vdss]
-let margin_sink_a = @n.xdut.xfold.xmsa.nsg13_hv_nmos[vds] - @n.xdut.xfold.xmsa.nsg13_hv_nmos[vdss]
-let margin_sink_b = @n.xdut.xfold.xmsb.nsg13_hv_nmos[vds] - @n.xdut.xfold.xmsb.nsg13_hv_nmos[vdss]
-let margin_ncas_diode = @n.xdut.xfold.xmcd.nsg13_hv_nmos[vds] - @n.xdut.xfold.xmcd.nsg13_hv_nmos[vdss]
-let margin_ncas_out = @n.xdut.xfold.xmco.nsg13_hv_nmos[vds] - @n.xdut.xfold.xmco.nsg13_hv_nmos[vdss]
-let margin_out_pmos = @n.xdut.xout.xmop.nsg13_hv_pmos[vds] - @n.xdut.xout.xmop.nsg13_hv_pmos[vdss]
-let margin_out_nmos = @n.xdut.xout.xmon.nsg13_hv_nmos[vds] - @n.xdut.xout.xmon.nsg13_hv_nmos[vdss]
+* output device currents
 let out_nmos_ua = @n.xdut.xout.xmon.nsg13_hv_nmos[ids]*1e6
 let out_pmos_ua = @n.xdut.xout.xmop.nsg13_hv_pmos[ids]*1e6
-print margin_tail margin_pair_a margin_pair_b margin_mirror_a margin_mirror_b
-print margin_pcas_diode margin_pcas_out margin_sink_a margin_sink_b
-print margin_ncas_diode margin_ncas_out margin_out_pmos margin_out_nmos
 print out_nmos_ua out_pmos_ua
 
 ac dec 10 0.1 100

@@ -2,10 +2,11 @@
 
 .subckt gb_core vdd vss inp inm sw swb ptail pcas fold_a fold_b dio gp cp
 
-* tail, 60 uA at six times the bias diode
+* tail, 60 uA at six times the bias diode, drawn as two ng=6 halves beside the PMOS gate switches
 XMtail tail ptail vdd vdd sg13_hv_pmos w=96u l=2u ng=12
 
 * input pair, 30 uA each, gm/Id about 11, WL = 240 um2 for 0.4 mV of offset sigma
+* drawn as four 40u ng=4 units each, ABBA over BAAB in the tail well (LVS merges the units)
 XMpa fold_a ga tail tail sg13_hv_pmos w=160u l=1.5u ng=16
 XMpb fold_b gb tail tail sg13_hv_pmos w=160u l=1.5u ng=16
 
@@ -22,11 +23,12 @@ XMgdn inm sw ga vss sg13_hv_nmos w=10u l=0.5u ng=2
 XMgdp inm swb ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * load mirror, 50 uA each, gates on the diode-side cascode drain. L sets its offset share,
-* W keeps Vdsat near 0.23 V for headroom above gp at ss_hot
+* W gives a Vdsat near 0.27 V at 105 C and at least 129 mV of margin at every corner
+* drawn as eight 20u ng=2 units each over four rows (ABBA, BAAB, BAAB, ABBA)
 XMma ma dio vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 XMmb mb dio vdd vdd sg13_hv_pmos w=160u l=4u ng=16
 
-* mirror swap switches at the cascode sources, about 340 Ohm, 17 mV at 50 uA
+* mirror swap switches at the cascode sources, 17 to 20 mV at 50 uA
 XMsad cpd sw ma vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMsbo cp sw mb vdd sg13_hv_pmos w=20u l=0.5u ng=2
 XMsao cp swb ma vdd sg13_hv_pmos w=20u l=0.5u ng=2

@@ -2,18 +2,19 @@
 
 .subckt gb_fold vss fold_a fold_b sw swb nsink ncas dion gn cn
 
-* folding sinks, 80 uA each (the whole tail plus margin), Vdsat about 0.22 V, long for matching
-XMsa fold_a nsink vss vss sg13_hv_nmos w=192u l=6u ng=24
-XMsb fold_b nsink vss vss sg13_hv_nmos w=192u l=6u ng=24
+* folding sinks, 80 uA each (the whole tail plus margin). Long for matching and flicker,
+* wide for a Vdsat near 0.21 V at 105 C, which leaves 100 mV to the cascode at ff, 105 C
+XMsa fold_a nsink vss vss sg13_hv_nmos w=768u l=12u ng=96
+XMsb fold_b nsink vss vss sg13_hv_nmos w=768u l=12u ng=96
 
-* swap switches at the cascode sources, about 180 Ohm, 9 mV at 50 uA
-XMsao cn swb fold_a vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMsbd cnd swb fold_b vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMsad cnd sw fold_a vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMsbo cn sw fold_b vss sg13_hv_nmos w=10u l=0.5u ng=2
+* swap switches at the cascode sources, about 140 Ohm, 7 mV at 50 uA
+XMsao cn swb fold_a vss sg13_hv_nmos w=20u l=0.5u ng=2
+XMsbd cnd swb fold_b vss sg13_hv_nmos w=20u l=0.5u ng=2
+XMsad cnd sw fold_a vss sg13_hv_nmos w=20u l=0.5u ng=2
+XMsbo cn sw fold_b vss sg13_hv_nmos w=20u l=0.5u ng=2
 
-* NMOS cascodes, wide for gm (gain margin), cn takes the Miller current
-XMcd dion ncas cnd vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMco gn ncas cn vss sg13_hv_nmos w=40u l=0.5u ng=4
+* NMOS cascodes, wide for gm (gain margin) and a Vdsat near 0.16 V, cn takes the Miller current
+XMcd dion ncas cnd vss sg13_hv_nmos w=80u l=0.5u ng=8
+XMco gn ncas cn vss sg13_hv_nmos w=80u l=0.5u ng=8
 
 .ends gb_fold

@@ -2,9 +2,11 @@
 
 .subckt gb_out vdd vss gp gn cp cn out
 
-* output devices, 150 uA at rest, ten times the stack diodes in width
-XMop out gp vdd vdd sg13_hv_pmos w=150u l=0.5u ng=15
-XMon out gn vss vss sg13_hv_nmos w=60u l=0.5u ng=15
+* output devices, 150 uA at rest. The PMOS is narrow so that its Vsg at its smallest
+* current (about 100 uA at 0.3 V out) keeps 100 mV on both the mirror and the PMOS cascode
+* above gp at ff, 105 C. The NMOS keeps 100 mV at 0.3 V out and 250 uA.
+XMop out gp vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
+XMon out gn vss vss sg13_hv_nmos w=100u l=0.5u ng=10
 
 * cascode Miller capacitors, 5.2 pF each, bottom plate on the output
 XCmp cp out cap_cmim w=59u l=59u

@@ -1,0 +1,393 @@
+# gb_core floorplan on the kit's sg13_hv PCells, written to build/gds with a preview in doc
+import argparse
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import klayout.lay as lay
+import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+parser = argparse.ArgumentParser()
+parser.add_argument("--gds", default=os.path.join(ROOT, "build", "gds", "gb_core.gds"))
+parser.add_argument("--png", default=os.path.join(ROOT, "doc", "gb_core_layout.png"))
+arguments = parser.parse_args()
+GDS, PNG = arguments.gds, arguments.png
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+          "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+PINS = {"Metal1": 8, "Metal2": 10}
+PICTURE = ["Activ", "GatPoly", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell"]
+
+GAP = 0.5     # Activ to Activ inside a row
+TRACK = 0.7   # Metal2 pitch in a gate channel
+EDGE = 1.05   # Activ edge to the nearest channel track
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("gb_core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def draw(name, left, bottom, right, top_):
+    top.shapes(layer[name]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_)))
+
+
+# placement
+
+def device(kind, w, l, ng=1):
+    return layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
+
+
+def shapes(cell, name):
+    boxes = (shape.dbox for shape in cell.shapes(layer[name]).each() if shape.is_box())
+    return sorted(boxes, key=lambda b: (b.left, b.bottom))
+
+
+def activ(cell):
+    return max(shapes(cell, "Activ"), key=lambda b: b.area())
+
+
+class Placed:
+    """A PCell instance with its Activ, source/drain strips and gates in top-cell coordinates."""
+
+    def __init__(self, cell, x, y):
+        own = activ(cell)
+        move = db.DTrans(snap(x - own.left), snap(y - own.bottom))
+        top.insert(db.DCellInstArray(cell.cell_index(), move))
+        self.activ = own.transformed(move)
+        self.strips = [b.transformed(move) for b in shapes(cell, "Metal1")]
+        self.gates = [b.transformed(move) for b in shapes(cell, "GatPoly")]
+
+    def x(self, strip):
+        return snap(self.strips[strip].center().x)
+
+
+def row(cells, y):
+    widths = [activ(cell).width() for cell in cells]
+    x = -(sum(widths) + GAP * (len(cells) - 1)) / 2
+    placed = []
+    for cell, width in zip(cells, widths):
+        placed.append(Placed(cell, x, y))
+        x += width + GAP
+    return placed
+
+
+def tap(kind, width, y):
+    return Placed(device(kind, f"{width:.2f}u", "1u"), -width / 2, y)
+
+
+def channel(below, tracks):
+    ys = [snap(below + EDGE + TRACK * k) for k in range(tracks)]
+    return ys, snap(below + 2 * EDGE + TRACK * (tracks - 1))
+
+
+def halves(placed, order):
+    return ([unit for unit, half in zip(placed, order) if half == "A"],
+            [unit for unit, half in zip(placed, order) if half == "B"])
+
+
+# wiring
+
+def via1(x, y):
+    draw("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    draw("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    draw("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2(x, y):
+    draw("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    draw("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    draw("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def stack(x, y):
+    # The lone Metal2 landing is widened to meet the Metal2 minimum area.
+    via1(x, y)
+    via2(x, y)
+    draw("Metal2", x - 0.21, y - 0.19, x + 0.21, y + 0.19)
+
+
+def track(y, xs):
+    draw("Metal2", min(xs) - 0.2, y - 0.19, max(xs) + 0.2, y + 0.19)
+
+
+def strap(devices, strips, y):
+    xs = [placed.x(strip) for placed in devices for strip in strips]
+    for x in xs:
+        via1(x, y)
+    return xs
+
+
+def riser(x, ys, stacked=()):
+    for y in ys:
+        via2(x, y)
+    for y in stacked:
+        stack(x, y)
+    every = list(ys) + list(stacked)
+    draw("Metal3", x - 0.19, min(every) - 0.2, x + 0.19, max(every) + 0.2)
+
+
+def gate_line(placed, side):
+    """Poly bar over the gate ends on one side (+1 above, -1 below), contacted to a Metal1 line."""
+    edge = placed.activ.top if side > 0 else placed.activ.bottom
+
+    def band(near, far):
+        return sorted((edge + side * near, edge + side * far))
+
+    left, right = placed.gates[0].left, placed.gates[-1].right
+    low, high = band(0.10, 0.70)
+    draw("GatPoly", left, low, right, high)
+    count = int(round((right - left - 0.30) / 0.36, 6)) + 1
+    start = snap(left + (right - left - 0.36 * (count - 1) - 0.16) / 2)
+    low, high = band(0.32, 0.48)
+    for k in range(count):
+        draw("Cont", start + 0.36 * k, low, start + 0.36 * k + 0.16, high)
+    low, high = band(0.25, 0.55)
+    line = db.DBox(snap(start - 0.05), snap(low), snap(start + 0.36 * (count - 1) + 0.21), snap(high))
+    draw("Metal1", line.left, line.bottom, line.right, line.top)
+    return line
+
+
+def tab(line, outer, y):
+    # Lower rows tab from the outer end of a gate line and upper rows from the inner end,
+    # so tabs facing each other across a channel never meet and both halves stay mirror images.
+    x = snap(line.left + 0.145) if (line.center().x < 0) == outer else snap(line.right - 0.145)
+    middle = line.center().y
+    draw("Metal1", x - 0.145, min(middle, y) - 0.145, x + 0.145, max(middle, y) + 0.145)
+    via1(x, y)
+    return x
+
+
+def tie_dummy(placed, side):
+    line = gate_line(placed, side)
+    edge = placed.activ.top if side > 0 else placed.activ.bottom
+    middle = line.center().y
+    draw("Metal1", placed.strips[0].left, line.bottom, placed.strips[-1].right, line.top)
+    for strip in placed.strips:
+        draw("Metal1", strip.left, min(edge, middle), strip.right, max(edge, middle))
+
+
+def label(net, metal, x, y):
+    number = PINS[metal]
+    top.shapes(layout.layer(number, 2)).insert(db.DBox(snap(x - 0.15), snap(y - 0.15), snap(x + 0.15), snap(y + 0.15)))
+    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+
+# devices
+
+pair_unit = device("pmosHV", "40u", "1.5u", 4)
+pair_dummy = device("pmosHV", "10u", "1.5u")
+mirror_unit = device("pmosHV", "20u", "4u", 2)
+mirror_dummy = device("pmosHV", "10u", "4u")
+tail_half = device("pmosHV", "48u", "2u", 6)
+gate_n = device("nmosHV", "10u", "0.5u", 2)
+gate_p = device("pmosHV", "12u", "0.5u", 2)
+mirror_switch = device("pmosHV", "20u", "0.5u", 2)
+cascode = device("pmosHV", "80u", "0.5u", 8)
+
+
+# pair, ABBA over BAAB in the tail well
+
+PAIR_ORDER = ["ABBA", "BAAB"]
+pair = [row([pair_dummy] + [pair_unit] * 4 + [pair_dummy], 2.0)]
+(ga_y, gb_y), above = channel(pair[0][1].activ.top, 2)
+pair.append(row([pair_dummy] + [pair_unit] * 4 + [pair_dummy], above))
+pair_width = snap(pair[0][-1].activ.right - pair[0][0].activ.left) + 2.0
+pair_taps = [tap("ntap1", pair_width, 0.0), tap("ntap1", pair_width, pair[1][1].activ.top + 1.0)]
+
+
+# gate switches, NMOS over a substrate tie, PMOS between the tail halves
+
+substrate = tap("ptap1", 12.0, pair_taps[1].activ.top + 2.0)
+gate_nmos = row([gate_n] * 4, substrate.activ.top + 1.5)
+(ptail_y, sw_y, swb_y), above = channel(gate_nmos[0].activ.top, 3)
+gate_pmos = row([gate_p] * 4, above)
+tail = [Placed(tail_half, -6.0 - activ(tail_half).width(), above), Placed(tail_half, 6.0, above)]
+
+
+# cascodes and mirror switches
+
+casc_d, sad, sao, sbo, sbd, casc_o = row([cascode] + [mirror_switch] * 4 + [cascode], tail[0].activ.top + 3.0)
+(pcas_y, sw2_y, swb2_y), above = channel(casc_d.activ.top, 3)
+
+
+# mirror, ABBA / BAAB / BAAB / ABBA with dummies
+
+MIRROR_ORDER = ["ABBA", "BAAB", "BAAB", "ABBA"]
+mirror = [row([mirror_dummy] + [mirror_unit] * 4 + [mirror_dummy], above)]
+for spacing in (3.0, 1.6, 3.0):
+    mirror.append(row([mirror_dummy] + [mirror_unit] * 4 + [mirror_dummy], mirror[-1][1].activ.top + spacing))
+mirror_width = snap(mirror[0][-1].activ.right - mirror[0][0].activ.left)
+vdd_taps = [tap("ntap1", mirror_width, placed.activ.top + 1.0) for placed in (tail[0], mirror[0][1], mirror[2][1])]
+
+
+# wells, implant and thick oxide
+
+pair_well = pair_taps[0].activ.enlarged(1.0, 1.0) + pair_taps[1].activ.enlarged(1.0, 1.0)
+vdd_well = db.DBox(-mirror_width / 2 - 1.0, tail[0].activ.bottom - 1.0, mirror_width / 2 + 1.0, mirror[-1][1].activ.top + 1.0)
+for well in (pair_well, vdd_well):
+    draw("NWell", well.left, well.bottom, well.right, well.top)
+for group in (*pair, tail, [casc_d, casc_o], *mirror):
+    draw("pSD", group[0].activ.left - 0.18, min(p.activ.bottom for p in group) - 0.4,
+         group[-1].activ.right + 0.18, max(p.activ.top for p in group) + 0.4)
+oxide = top.dbbox().enlarged(0.5, 0.5)
+draw("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
+
+
+# Metal3 risers, the A side on the left
+
+# Each riser x sits between source/drain strips, so its Via2 never lands on a strap's Via1.
+VDD_X, TAIL_X, FOLD_X, SW_X = 21.7, 19.3, 15.3, 5.4
+GA_X, IN_X, MA_X, DIO_X = 3.4, 0.84, 2.56, -9.48
+rise = {net: [] for net in ("vdd", "tail", "fold_a", "fold_b", "ga", "gb", "inp", "inm", "sw", "swb", "ma", "mb", "dio")}
+land = {"vdd": [t.activ.center().y for t in vdd_taps], "tail": [t.activ.center().y for t in pair_taps], "dio": []}
+
+
+# pair wiring
+
+gate_tabs = {"A": [], "B": []}
+for placed, order, side in zip(pair, PAIR_ORDER, (+1, -1)):
+    y = placed[0].activ.bottom
+    units = placed[1:-1]
+    a, b = halves(units, order)
+    fold_a, tail_y, fold_b = y + 1.5, y + 5.0, y + 8.5
+    track(fold_a, strap(a, (1, 3), fold_a) + [-FOLD_X])
+    track(fold_b, strap(b, (1, 3), fold_b) + [FOLD_X])
+    track(tail_y, strap(units, (0, 2, 4), tail_y) + strap([placed[0], placed[-1]], (0, 1), tail_y) + [-TAIL_X, TAIL_X])
+    rise["fold_a"].append(fold_a)
+    rise["fold_b"].append(fold_b)
+    rise["tail"].append(tail_y)
+    for unit, half in zip(units, order):
+        gate_tabs[half].append(tab(gate_line(unit, side), side > 0, ga_y if half == "A" else gb_y))
+    tie_dummy(placed[0], side)
+    tie_dummy(placed[-1], side)
+track(ga_y, gate_tabs["A"] + [-GA_X])
+track(gb_y, gate_tabs["B"] + [GA_X])
+rise["ga"].append(ga_y)
+rise["gb"].append(gb_y)
+
+
+# gate switch wiring, ga on the left and gb on the right
+
+gate_tabs = {"ptail": [], "sw": [], "swb": []}
+for devices, gates, side in ((gate_nmos, ["sw", "swb", "swb", "sw"], +1), (gate_pmos, ["swb", "sw", "sw", "swb"], -1)):
+    y = devices[0].activ.bottom
+    ga, inp, inm = y + 1.0, y + 2.5, y + 4.0
+    track(ga, strap(devices[:2], (1,), ga) + [-GA_X])
+    track(ga, strap(devices[2:], (1,), ga) + [GA_X])
+    track(inp, strap(devices[1::2], (0, 2), inp) + [-IN_X])
+    track(inm, strap(devices[0::2], (0, 2), inm) + [IN_X])
+    for net, y_net in (("ga", ga), ("gb", ga), ("inp", inp), ("inm", inm)):
+        rise[net].append(y_net)
+    for placed, gate in zip(devices, gates):
+        gate_tabs[gate].append(tab(gate_line(placed, side), side > 0, sw_y if gate == "sw" else swb_y))
+for placed in tail:
+    gate_tabs["ptail"].append(tab(gate_line(placed, -1), False, ptail_y))
+y = tail[0].activ.bottom
+tail_y, vdd_y = y + 1.0, y + 7.0
+track(tail_y, strap(tail[:1], (1, 3, 5), tail_y) + [-TAIL_X])
+track(tail_y, strap(tail[1:], (1, 3, 5), tail_y) + [TAIL_X])
+track(vdd_y, strap(tail, (0, 2, 4, 6), vdd_y) + [-VDD_X, VDD_X])
+track(ptail_y, gate_tabs["ptail"])
+track(sw_y, gate_tabs["sw"] + [-SW_X])
+track(swb_y, gate_tabs["swb"] + [SW_X])
+rise["tail"].append(tail_y)
+rise["vdd"].append(vdd_y)
+rise["sw"].append(sw_y)
+rise["swb"].append(swb_y)
+
+
+# cascode and mirror switch wiring
+
+y = casc_d.activ.bottom
+dio, ma, cpd, cp = y + 1.5, y + 3.5, y + 6.0, y + 8.5
+track(dio, strap([casc_d], (1, 3, 5, 7), dio) + [DIO_X])
+track(dio, strap([casc_o], (1, 3, 5, 7), dio))
+track(ma, strap([sad, sao], (0, 2), ma) + [-MA_X])
+track(ma, strap([sbo, sbd], (0, 2), ma) + [MA_X])
+track(cpd, strap([casc_d], (0, 2, 4, 6, 8), cpd) + strap([sad, sbd], (1,), cpd))
+track(cp, strap([sao, sbo], (1,), cp) + strap([casc_o], (0, 2, 4, 6, 8), cp))
+gate_tabs = {"pcas": [], "sw": [], "swb": []}
+for placed, gate in zip((casc_d, sad, sao, sbo, sbd, casc_o), ("pcas", "sw", "swb", "sw", "swb", "pcas")):
+    gate_tabs[gate].append(tab(gate_line(placed, +1), True, {"pcas": pcas_y, "sw": sw2_y, "swb": swb2_y}[gate]))
+track(pcas_y, gate_tabs["pcas"])
+track(sw2_y, gate_tabs["sw"] + [-SW_X])
+track(swb2_y, gate_tabs["swb"] + [SW_X])
+for net, y_net in (("dio", dio), ("ma", ma), ("mb", ma), ("sw", sw2_y), ("swb", swb2_y)):
+    rise[net].append(y_net)
+
+
+# mirror wiring, unit gates on dio and dummies on vdd
+
+for placed, order, side in zip(mirror, MIRROR_ORDER, (-1, +1, -1, +1)):
+    y = placed[0].activ.bottom
+    units = placed[1:-1]
+    a, b = halves(units, order)
+    ma_y, vdd_row, mb_y = y + 1.5, y + 5.0, y + 8.5
+    track(ma_y, strap(a, (1,), ma_y) + [-MA_X])
+    track(mb_y, strap(b, (1,), mb_y) + [MA_X])
+    track(vdd_row, strap(units, (0, 2), vdd_row) + strap([placed[0], placed[-1]], (0, 1), vdd_row) + [-VDD_X, VDD_X])
+    lines = [gate_line(unit, side) for unit in units]
+    draw("Metal1", lines[0].left, lines[0].bottom, lines[-1].right, lines[-1].top)
+    tie_dummy(placed[0], side)
+    tie_dummy(placed[-1], side)
+    rise["ma"].append(ma_y)
+    rise["mb"].append(mb_y)
+    rise["vdd"].append(vdd_row)
+    land["dio"].append(lines[0].center().y)
+
+
+# risers
+
+for net, x in (("vdd", -VDD_X), ("vdd", VDD_X), ("tail", -TAIL_X), ("tail", TAIL_X), ("fold_a", -FOLD_X), ("fold_b", FOLD_X),
+               ("ga", -GA_X), ("gb", GA_X), ("inp", -IN_X), ("inm", IN_X), ("sw", -SW_X), ("swb", SW_X),
+               ("ma", -MA_X), ("mb", MA_X), ("dio", DIO_X)):
+    riser(x, rise[net], land.get(net, ()))
+
+
+# ports
+
+supply = substrate.strips[0]
+draw("Metal1", supply.left, supply.bottom, supply.right, supply.top)
+label("vss", "Metal1", 0.0, supply.center().y)
+label("vdd", "Metal2", 0.0, vdd_y)
+label("inp", "Metal2", gate_nmos[1].x(2), gate_nmos[1].activ.bottom + 2.5)
+label("inm", "Metal2", gate_nmos[0].x(2), gate_nmos[0].activ.bottom + 4.0)
+label("sw", "Metal2", -SW_X, sw_y)
+label("swb", "Metal2", SW_X, swb_y)
+label("ptail", "Metal2", 0.0, ptail_y)
+label("pcas", "Metal2", 0.0, pcas_y)
+label("fold_a", "Metal2", -FOLD_X, pair[0][0].activ.bottom + 1.5)
+label("fold_b", "Metal2", FOLD_X, pair[0][0].activ.bottom + 8.5)
+label("dio", "Metal2", DIO_X, dio)
+label("gp", "Metal2", casc_o.x(1), dio)
+label("cp", "Metal2", sbo.x(1), cp)
+
+
+# GDS and picture
+
+os.makedirs(os.path.dirname(os.path.abspath(GDS)), exist_ok=True)
+layout.write(GDS)
+
+view = lay.LayoutView()
+view.load_layout(GDS, "sg13g2")
+view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+shown = {LAYERS[name] for name in PICTURE}
+node = view.begin_layers()
+while not node.at_end():
+    node.current().visible = (node.current().source_layer, node.current().source_datatype) in shown
+    node.next()
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
+extent = top.dbbox()
+view.save_image(PNG, 480, round(480 * extent.height() / extent.width()))

@@ -27,3 +27,103 @@ The mirror's Vsg is larger than the output PMOS's, so dio sits about 0.2 V below
 Every bench logged failed gmin stepping, and at ss_cold and ff_cold source stepping failed too. ngspice then fell back to a transient operating point. In the follower benches that still reached the right state, but a 30-sample offset run at ff_cold lost 7 samples to 'timestep too small', and the first gain bench, which opened the loop with a 1 TH inductor, settled into an open-loop state at ss_cold and read -127 dB. The PSP devices do not take part in ngspice's gmin stepping, so every node is now shunted by 1e-10 S (`gshunt`, 10 GOhm to ground). With 1e-11 S the ss_cold runs at reltol = 1e-5 still fell back. With 1e-10 S no operating point fell back to the transient in 153 runs of the offset, gain, function, settle, stability, noise and supply benches at the four corners, and the sign-off run reports no fallback. Its effect is far below the figures: about 240 pA into gp, under 1 uV at the input, and 0.004 dB of gain.
 
 The gain bench no longer opens the loop with an inductor. It drives a 1 V AC source in series with the inm gate, so the loop stays closed at DC and the operating point is the follower's own, and at 1 Hz the gate draws no current, so -v(out)/v(inm) is the open-loop gain.
+
+## Stacks short of 100 mV at ff, 105 C
+
+The headroom deck (`signoff sim crossings/crossings.toml headroom --corner C --schematic --at vout=0.2,0.3,1.0,1.6`, schematic) found the first cut short of the 100 mV of Vds - Vdsat we budget for every stacked device. At ff, 105 C and 3.0 V the output-side PMOS cascode had -6 mV at 0.3 V out, the NMOS cascodes 22 mV (diode side) and 10 mV (output side, 1.6 V out), and the output NMOS 95 mV at 0.3 V out. At ss_hot the output NMOS had -12 mV at 0.2 V out, and the mirror sat at 88 to 105 mV at every corner.
+
+There were two causes. First, the stacks had too little room in all, whatever the cascode gates did. Above gp, the Vsg of the output PMOS at its smallest current (73 uA at 0.3 V out, 0.55 V at ff, 105 C) has to hold the mirror's Vdsat (0.26 V), the swap switch (0.02 V), the cascode's Vdsat (0.18 V) and 0.2 V of margin, and it was 108 mV short. Below gn, the output NMOS at rest (Vgs 0.63 V) was 8 mV short, and widening it for the 0.3 V point made that worse. Second, the NMOS cascode gate came from a 1/1.8 um diode in strong inversion. Its Vgs barely falls with heat while the cascodes' Vgs does, so the sinks gained margin from 131 mV at ss_cold to 184 mV at ff, 105 C and the cascodes lost it.
+
+We made room first. The output PMOS went from 150 um to 40 um, which raises its Vsg at 0.3 V out from 0.55 V to 0.75 V at ff, 105 C. The output NMOS went from 60 um to 100 um, for 100 mV at 0.3 V out and 250 uA. The stack diodes were trimmed to 3.5 um and 7 um to bring the quiescent current back to 152 uA at tt. In gb_fold the sinks were doubled in width (Vdsat from 0.25 V to 0.21 V at ff, 105 C), the NMOS cascodes went to 80 um (0.17 V to 0.16 V) and the NMOS swap switches to 20 um.
+
+The cascode gates now come from a cascode replica at the cascodes' own current density, stacked on a long device held in triode by the same gate (XMncas on XMncas_b and XMpcas on XMpcas_t in gb_bias). The replica's Vgs follows the cascodes' over process and heat, so the triode drop alone sets the Vds of the sinks (0.29 to 0.34 V) and of the mirror with its switch (0.37 to 0.44 V), and both drops follow the Vdsat of sinks and mirror. A lone 2/0.5 um diode tracked just as flatly but left the sinks 75 mV into triode. The sink gate now comes from an eighth of a sink under a fifth of a cascode, so the replica sits at the sinks' Vds. Its two devices have margins of their own in the deck.
+
+Worst margin of each stacked device over 0.3, 1.0 and 1.6 V out, in mV, with the sink sizes of the next note (headroom deck, schematic, ff_hot being ff, 105 C, 3.0 V):
+
+| Device | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tail | 715 | 409 | 347 | 1057 | 518 |
+| pair | 623 | 533 | 726 | 611 | 425 |
+| mirror | 141 | 138 | 129 | 148 | 152 |
+| PMOS cascode, diode side | 414 | 340 | 513 | 397 | 229 |
+| PMOS cascode, output side | 335 | 258 | 432 | 320 | 138 |
+| sinks | 112 | 109 | 104 | 118 | 119 |
+| NMOS cascode, diode side | 336 | 301 | 423 | 304 | 171 |
+| NMOS cascode, output side | 284 | 238 | 377 | 254 | 112 |
+| output PMOS | 1445 | 1119 | 1161 | 1749 | 1118 |
+| output NMOS | 136 | 106 | 146 | 146 | 109 |
+| bias sink replica | 118 | 117 | 111 | 123 | 126 |
+| bias cascode replica | 299 | 229 | 389 | 282 | 127 |
+| output NMOS at 0.2 V out | 34 | 3 | 43 | 43 | 6 |
+
+The output NMOS keeps only 3 to 43 mV at 0.2 V out, and 50 mV there is out of reach with this stack. At 105 C the model's Vdsat does not fall below about 0.145 V even in weak inversion, so 50 mV at 0.2 V out and 235 uA takes an output NMOS of about 550 um. Its Vgs at rest would then be about 0.11 V lower at ff, 105 C, where the stack under gn has only about 30 mV to spare.
+
+A lone sg13_hv NMOS (L = 0.5 um) at 235 uA, Vds = 0.2 V and 105 C shows the floor (ngspice operating point, Vds - Vdsat from the model's own vdss, mos_ss and mos_ff):
+
+| Width | 100 um | 200 um | 400 um | 800 um | 1600 um |
+|---|---|---|---|---|---|
+| Vds - Vdsat, ss | 3 mV | 29 mV | 46 mV | 56 mV | 61 mV |
+| Vds - Vdsat, ff | 7 mV | 32 mV | 47 mV | 56 mV | 62 mV |
+
+So 50 mV asks for five times today's width and the margin can never pass about 65 mV at 0.2 V out. We keep the 100 um device. The case stays open in the pending list, because the two budgets (50 mV at 0.2 V out, and 100 mV for the NMOS cascode under gn at 1.6 V out and ff, 105 C) cannot both be met by sizing this stack. The rows are not affected: the staircase from 0.2 V settles within 0.012 mV (function bench) and the gain row is stated at 0.3 V out and above.
+
+The gain bench no longer probes any device, because the extracted core renumbers its devices. It keeps the AC gain and the output device currents, and every margin is printed by the headroom deck, which runs only with `--schematic`.
+
+## Longer sinks for the stretch rows
+
+After the headroom repair the input noise at 10 kHz and ss_hot was 35.0 nV/rtHz (`signoff sim signoff/gigbuf.toml noise --corner ss_hot --schematic`), with 17.7 nV/rtHz from each sink, 13.1 from each pair device and 10.9 from each mirror device. The offset 3-sigma at ss_hot was 2.47 mV (`signoff sim signoff/gigbuf.toml offset --corner ss_hot --schematic`), down from 3.14 mV with the first-cut sinks. At 10 kHz and 105 C about half of a sink's noise power is flicker, and at a fixed W/L that part falls with gate area while Vdsat and the thermal part stay.
+
+We made one attempt. The sinks went from 384/6 um to 768/12 um, the same W/L and so the same Vdsat and headroom, at four times the area. The sink replica and the two mirrors of nsink in gb_bias went to L = 12 um with them.
+
+| Figure at ss_hot (schematic) | Before | After |
+|---|---|---|
+| Input noise at 10 kHz | 35.0 nV/rtHz | 31.3 nV/rtHz |
+| of which each sink | 17.7 nV/rtHz | 13.8 nV/rtHz |
+| Offset 3-sigma, 30 samples | 2.47 mV | 2.13 mV |
+
+The change was kept, since both figures improved and every row and headroom target still held. The offset stretch row is met and the noise stretch row is still missed. The sinks' thermal noise alone would give about 12.2 nV/rtHz each at their present gm, and the row needs about 12.3 or less from each with the pair and mirror as they are. Less sink gm means a higher Vdsat, which costs headroom that the stack under gn does not have at ff, 105 C. By hand, source degeneration with rppd fares no better, because the 30 mV left would allow about 400 Ohm and that lowers a sink's noise by about a tenth. It was not simulated.
+
+Worst figure of each row over tt, ss_hot, ss_cold and ff_cold with both changes (`signoff sim signoff/gigbuf.toml BENCH --corner C --schematic`):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| offset_3sigma, offset_3sigma_stretch | 6 mV, 3 mV | 2.13 mV | ss_hot |
+| testmode_readback | 0.5 mV | 0.045 mV | ff_cold |
+| dc_gain | at least 75 dB | 96.0 dB | ss_hot, 0.3 V out |
+| phase_margin | at least 55 deg | 72.4 deg | ff_cold, 30 pF |
+| gain_margin | at least 10 dB | 16.9 dB | ff_cold, 5 pF |
+| settling | 1.5 us | 0.346 us | ss_hot |
+| supply_current | 500 uA | 387.5 uA | tt |
+| iq_spread | 0.5 to 2 | 0.91 to 1.12 | ss_cold, ff_cold |
+| function, function_tt | 1 mV | 0.012 mV | ss_hot |
+| startup | 1 mV | 0.0054 mV | ss_hot |
+| noise_10k (stretch) | 30 nV/rtHz | 31.3 nV/rtHz, missed | ss_hot |
+
+The summed cascode gm in the output branch is 4.25 to 4.4 times that of one pair device at every corner. The rising edge slews at 4.98 V/us at ss_hot, as it did before both changes, against a budget of 5 V/us.
+
+## Offset groups that did not add up
+
+A run of the offset bench at ss_hot with mismatch on one group at a time (mm_ok=0 on every other MOS device) read pair 0.40 mV, sinks 0.43 mV, mirror 0.23 mV and the rest 0.03 mV of sigma on 30 samples, while the whole first-cut buffer read 1.01 mV. The root sum of the parts is 0.63 mV. The script `crossings/offset_groups.py` reruns this (`make review`) and writes `doc/offset_groups.md`.
+
+The cause is the draws themselves, not a missing group or an interaction. A kit device with mm_ok=0 takes no random numbers, so in every group run the devices of the group take the first draws of each sample. The pair, the sinks and the mirror are then driven by the same numbers, and their offsets are correlated from -1.00 to +0.93 over the samples. Their three sigmas are one estimate, with one sampling error, and on seeds 1 to 30 it happened to read low. To give each device its own draws we put beside every device that loses its mismatch a copy with all four terminals on vss, which takes the draws in its place. Every device that keeps its mismatch then sees exactly the numbers it sees in the whole run. On the first-cut circuit at ss_hot (schematic, `offset_groups.py --samples 150`, run on that commit):
+
+| Mismatch on | Plain mm_ok=0 | Draws kept in place |
+|---|---|---|
+| pair | 0.469 mV | 0.584 mV |
+| sinks | 0.496 mV | 0.644 mV |
+| mirror | 0.265 mV | 0.314 mV |
+| rest | 0.026 mV | 0.022 mV |
+| root sum | 0.733 mV | 0.925 mV |
+| whole buffer | 0.897 mV | 0.897 mV |
+
+With the draws kept in place the four shares add up to the whole buffer sample by sample within 4.6 uV rms, so the offset is linear in the mismatch and no group is left out. The group correlations fall to 0.15 or less.
+
+The rest is sampling. With 30 samples a sigma is known to about 13% (one standard error), so whole-buffer figures of 0.82 to 1.01 mV from different sets of 30 seeds lie within that spread. A lone pair of the pair's size at tt (two diode-connected 160/1.5 um PMOS at 30 uA, not the buffer) gives a Vgs sigma of 0.44 to 0.56 mV in blocks of 150 seeds and 0.48 to 0.52 mV over 600 seeds, whichever draws it takes. That is above the 0.41 mV that the threshold term alone gives (4.5 mV um over the square root of 240 um2, times the square root of 2). The kit draws a length error of 3 nm for each instance whatever its area, and at L = 1.5 um it adds a current-factor term that area does not shrink. Note that the extracted core has one instance per finger, so this term averages over 16 fingers there, and the extracted offset reads lower than the schematic (1.83 mV against 2.13 mV 3-sigma at ss_hot).
+
+## Small-step ringing
+
+The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossings.toml`, `make review`, extracted core) overshoots by 0.87% at ff_cold and 0.02% at ss_hot, on both edges, and settles to 0.1 mV in 67 ns and 128 ns. There is no ringing, which agrees with the gain margin of 17 dB at 5 pF.
+
+## Drawn core
+
+The core is drawn by `layout/gb_core.py` with the kit's PCells, 51.1 by 114.9 um (5871 um2). The pair is four 40 um units a side, ABBA over BAAB in its own well, and the mirror eight 20 um units a side over four rows, both with dummies at the row ends. Magic's extraction counts every gate's area as a capacitor from poly to the well as well, which the transistor model already holds, so the extracted netlist carries about 265 fF more than the wiring (160 fF from dio to vdd, 35 fF from each pair gate to tail). We keep it, because it errs on the slow side.
