@@ -103,7 +103,8 @@ def main():
              "Each block's shortest bench runs once at each crossing of the ranges that the locked corners "
              "leave out, through `signoff sim` on the configuration `crossings/crossings.toml`, which includes "
              "the buffer's own and adds these corners. The rows are simulated as the buffer's configuration "
-             "has them, with the extracted core, and the headroom on the schematic.", "",
+             "has them, with the extracted core, and the headroom on the schematic. The status column is signoff's "
+             "own text, which reads 'on the schematic' while the other five blocks are schematics.", "",
              "| Corner | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|",
              "| ss_cold_typ | ss | 3.0 V | 0 C | typical |",
              "| ff_hot | ff | 3.0 V | 105 C | typical |",

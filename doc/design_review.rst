@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added the last row. No limit was eased.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2) and of the plan for the drawn core and the model (R8 to R11) added the rows below them. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With the Miller currents entering at the cascode sources, the two non-dominant poles form a lightly damped pair near 100 MHz. Where the loop phase reaches -180 degrees the loop gain is about gm(pair device) / (gm(NMOS cascode) + gm(PMOS cascode)), about 0.7 with 20 uA cascodes, while the phase margin at the unity crossing still reads about 80 degrees.
      - high
      - Cascode branches at 50 uA and wide cascodes, so their summed gm is about four times that of one pair device. A gain-margin row of at least 10 dB with 5 pF and 30 pF.
-     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures are 72.4 degrees and 15.6 dB, both at ff_cold. The 10 mV step with 5 pF at ff_cold and ss_hot, outside CI, has not been run yet.
+     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures with the extracted core are 72.7 degrees and 17.0 dB, both at ff_cold. Outside CI, the 10 mV step into 5 pF alone (``make review``, bench smallstep) overshoots by 0.87% at ff_cold and 0.02% at ss_hot, with no ringing.
    * - R2
      - With 50 uA sinks under a 60 uA tail, the rising edge at ss_hot slews at about 3 V/us and the sink that takes the whole tail cuts off its cascode.
      - medium
@@ -26,17 +26,17 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The readback error of a sample is minus its non-flipping offset. With 0.3 mV sigma of random non-flipping offset, about one sample in ten fails the 0.5 mV readback row, so 30 samples all pass only about one run in twenty.
      - high
      - Budget of 0.15 mV systematic and 0.08 mV sigma for the non-flipping part, and the flipping offset shared out between pair, sinks and mirror.
-     - Offset bench prints the non-flipping part of every sample beside its readback error (rows testmode_readback and offset_3sigma, every corner). The run with mismatch turned off on the pair, sinks and mirror has not been made yet.
+     - Offset bench prints the non-flipping part of every sample beside its readback error (rows testmode_readback and offset_3sigma, every corner). Outside CI, ``make review`` runs the offset with mismatch left on in one group at a time and writes ``doc/offset_groups.md`` (see C2).
    * - R4
      - Stack headroom was checked at ff_cold, but heat lowers the thresholds by 60 to 80 mV and raises every Vdsat. The stacks under gn and above gp are tightest at ss_hot and at ff, 105 C, 3.0 V.
      - high
-     - Stacks sized at ss_hot. The mirror was widened to a Vdsat near 0.2 V and the cascode gates moved, which took the output-side PMOS cascode from 0.03 V to 0.10 V of margin at ss_hot and 0.3 V out.
-     - Gain bench prints Vds - Vdsat of every stacked device (row dc_gain, every corner). The gain bench at ff, 105 C, 3.0 V, outside CI, has not been run yet.
+     - Stacks sized at ss_hot and checked at ff, 105 C, 3.0 V. The first cut still missed there, which C1 mends.
+     - Headroom deck (``signoff sim crossings/crossings.toml headroom --schematic``), run by ``make crossings`` at the four corners and the four crossings, recorded in ``doc/crossings.md``.
    * - R5
      - The Monticelli loop keeps the output PMOS near 0.7 of its quiescent current at 0.3 V out, so the output NMOS sinks about 250 uA there, not 190 uA.
      - medium
-     - Output NMOS of 60 um / 0.5 um, saturated at 0.3 V and 200 uA at ss_hot.
-     - Gain bench at vout = 0.3 V prints the output NMOS current and its Vds - Vdsat (row dc_gain).
+     - Output NMOS of 100 um / 0.5 um, with at least 106 mV of margin at 0.3 V out and about 250 uA at every corner.
+     - The headroom deck prints the output NMOS current and its Vds - Vdsat at 0.2, 0.3, 1.0 and 1.6 V out (``doc/crossings.md``). The gain bench prints the output currents (row dc_gain).
    * - R6
      - The noise budget left out the gate switches and 105 C. The conducting gate switch is in series with the input, and the figure rises with temperature.
      - medium
@@ -46,9 +46,39 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - gb_core holds NMOS devices in its gate transmission gates but had no vss port, so their bulks float and the drawn core cannot match in LVS.
      - medium
      - vss added to gb_core and to its instance in gb_amp.
-     - Every bench drives vss as a named net. LVS of the drawn core is pending with the layout.
+     - Every bench drives vss as a named net. LVS of the drawn core matches in ``signoff/gb_core.toml``.
    * - S1
      - Stability judged at one unstated input level. At 0.2 V in the output NMOS carries about 250 uA near triode and the floating control moves its current, which changes the damping of the non-dominant pair, while the low-output transient benches use 20 pF.
      - medium
      - None needed in the circuit. The stability bench measures both modes at 0.2, 1.0 and 1.6 V in, at 5 pF and 30 pF.
      - Stability bench, every corner (rows phase_margin and gain_margin hold the worst of the six cases).
+   * - C1
+     - Headroom at ff, 105 C, 3.0 V: the output-side PMOS cascode at -6 mV (0.3 V out), the NMOS cascodes at 22 mV and 10 mV (1.6 V out), the output NMOS at 92 mV (0.3 V out), and at ss_hot -12 mV for the output NMOS at 0.2 V out. The cascode gates came from lone diodes whose Vgs does not follow the Vdsat of the sinks and the mirror.
+     - high
+     - Cascode gates from a cascode replica on a triode device held by the same gate, a sink replica for nsink, output PMOS narrowed to 40 um for Vsg above gp, output NMOS widened to 100 um, sinks and NMOS cascodes widened. Every stacked device keeps at least 104 mV at 0.3, 1.0 and 1.6 V out at every corner and crossing. The output NMOS keeps only 3 to 43 mV at 0.2 V out against 50 mV, because at 105 C it would take about five times the width, which costs the NMOS cascode under gn its margin. That case is open in the pending list, and no row is missed.
+     - Headroom deck at every corner and crossing (``make crossings``, ``doc/crossings.md``), and every row at every corner in CI.
+   * - C2
+     - The offset with mismatch on one group at a time (pair 0.40, sinks 0.43, mirror 0.23, the rest 0.03 mV sigma, 30 samples) added up to less than the whole buffer (0.82 to 1.01 mV).
+     - low
+     - None in the circuit. A device with mm_ok=0 takes no random draws, so every group took the same first draws and the groups read one shared sampling error. With a copy beside each switched-off device to take its draws, the four shares add up to the whole buffer sample by sample within 5 uV rms, so no group was left out and there is no interaction.
+     - ``make review`` (``crossings/offset_groups.py``, both methods, ``doc/offset_groups.md``), and the record in the design notes.
+   * - R8
+     - With the core extracted, the gain bench's device probes inside the core find no device, the runs are void and dc_gain has no value.
+     - high
+     - The gain bench probes only gb_out. Every margin moved to the headroom deck, which runs with ``--schematic`` outside CI.
+     - Row dc_gain met at every corner with the extracted core (96.0 dB at ss_hot, 0.3 V out), and the headroom record in ``doc/crossings.md``.
+   * - R9
+     - A planted circuit fault in the drawn core's schematic never reaches the simulation, which uses the extracted netlist.
+     - medium
+     - The circuit fault that must move a model figure goes in a block that stays schematic. It comes with the model, which is not built yet.
+     - Pending with the model.
+   * - R10
+     - A model whose slew is fitted from the settle stimulus copies a wrong slew and meets its row on the same stimulus.
+     - medium
+     - Slew is to be fitted from a run of its own, and the settle stimulus kept for the comparison.
+     - Pending with the model.
+   * - R11
+     - The settle stimulus does not reach either output limit, so it cannot give the model's swing.
+     - medium
+     - Swing is to come from an open-loop DC run with the tester load and the input overdriven.
+     - Pending with the model.

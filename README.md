@@ -37,25 +37,35 @@ With `swap` low the signal input drives the pair device whose drain feeds the ou
 
 ## Results
 
-Every figure comes from `signoff run signoff/gigbuf.toml` on the schematic (no layout is drawn yet), at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with 30 fixed-seed mismatch samples for the offset rows. The worst value over those corners is given.
+Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with 30 fixed-seed mismatch samples for the offset rows, and the worst value over those corners is given. The extracted-core column comes from `signoff run signoff/gigbuf.toml` in `make check`, where every bench simulates the drawn core's extracted netlist (capacitance only) with the other five blocks as schematics. The schematic column comes from `signoff sim signoff/gigbuf.toml BENCH --corner C --schematic`, bench by bench. Both were run on the circuit as committed. signoff's own status text reads 'met on the schematic' for the extracted-core runs too, because five of the six blocks stay schematics, while the netlist it simulates for the core is the extracted one (`build/signoff/gigbuf/netlists/gb_core.spice`).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 3.14 mV | ss_hot |
-| Test-mode readback error, every sample | within 0.5 mV | 0.072 mV | ss_hot |
-| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 90.8 dB | ss_hot, 0.3 V |
-| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.4 deg | ff_cold, 30 pF |
-| Gain margin, same cases | at least 10 dB | 15.6 dB | ff_cold, 5 pF |
-| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.33 us | ss_hot |
-| Supply current, in and out at 1.65 V | at most 500 uA | 382 uA | tt |
-| Output quiescent current over typical | 0.5 to 2 | 0.86 to 1.16 | ss_hot, ff_cold |
-| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.039 mV | ss_hot |
-| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.018 mV | ss_hot |
-| Model against transistors, settling time | within 15% | not built | |
-| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 34.9 nV/rtHz, missed | ss_hot |
-| Offset 3-sigma (stretch) | at most 3 mV | 3.14 mV, missed | ss_hot |
+| Row | Limit | Schematic | Extracted core | Where (extracted) |
+|---|---|---|---|---|
+| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 2.13 mV | 1.83 mV | ss_hot |
+| Test-mode readback error, every sample | within 0.5 mV | 0.045 mV | 0.054 mV | ff_cold |
+| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 96.0 dB | 96.0 dB | ss_hot, 0.3 V |
+| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.4 deg | 72.7 deg | ff_cold, 30 pF |
+| Gain margin, same cases | at least 10 dB | 16.9 dB | 17.0 dB | ff_cold, 5 pF |
+| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.346 us | 0.348 us | ss_hot |
+| Supply current, in and out at 1.65 V | at most 500 uA | 387.5 uA | 387.7 uA | tt |
+| Output quiescent current over typical | 0.5 to 2 | 0.91 to 1.12 | 0.91 to 1.12 | ss_cold, ff_cold |
+| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.012 mV | 0.036 mV | ss_hot |
+| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | 0.0054 mV | ss_hot |
+| Model against transistors, settling time | within 15% | not built | not built | |
+| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 31.3 nV/rtHz, missed | 31.2 nV/rtHz, missed | ss_hot |
+| Offset 3-sigma (stretch) | at most 3 mV | 2.13 mV | 1.83 mV | ss_hot |
+
+The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's phase margin with the extracted core is at least 72.7 deg (ff_cold, 30 pF, limit 55 deg). Its DRC is clean and its LVS matches. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
+
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges and the headroom deck at every corner, and writes `doc/crossings.md`. Every row is met there. The headroom budget of 100 mV holds for every stacked device at 0.3, 1.0 and 1.6 V out, and the output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
 
 The open items, with their reasons, are listed in `signoff/pending`.
+
+## Drawn core
+
+`make layout` draws `gb_core` (tail, pair, gate switches, load mirror, mirror switches and PMOS cascodes) with the kit's PCells into `build/gds/gb_core.gds`, then checks LU.b and the wide-metal spacing rules with the project's own script (`layout/kit_rules.py`). The cell is 51.1 by 114.9 um (5871 um2). The pair sits in its own NWell tied to `tail`, four 40 um units a side in ABBA over BAAB with dummies at both row ends. The mirror has eight 20 um units a side over four rows, also common centroid with dummies. The switches are placed so that both halves see the same wiring. `make layout` also writes the picture below (generated, not drawn by hand).
+
+![gb_core layout](doc/gb_core_layout.png)
 
 ## Getting started
 
@@ -64,16 +74,21 @@ The project needs these tools on the machine, which it does not install:
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with OSDI support.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
+- A Python with the `klayout` module (0.30) at `$PYTHON_EXE` (default `/opt/eda/bin/python3`), for the kit's PCells.
 - Python 3.11 with the `venv` module.
 
-The Python packages of `requirements.txt` are installed into `.venv` by the first make target that needs them. Raw files are read with spicelib, a maintained reader.
+The Python packages of `requirements.txt` are installed into `.venv` by the first make target that needs them. Raw files are read with spicelib, a maintained reader, and the rule script reads GDS with the `klayout` package.
 
 ```
-make sim      # the whole buffer at the typical corner, bench by bench
-make check    # the measurement tests, then signoff run on signoff/gigbuf.toml
+make sim        # the whole buffer at the typical corner, bench by bench
+make layout     # draw gb_core, check LU.b and wide-metal spacing, write its picture
+make extract    # the extracted core, build/extracted/gb_core.spice
+make check      # the tests, the layout, then signoff run on both configurations
+make crossings  # outside CI: range crossings and headroom into doc/crossings.md
+make review     # outside CI: small-step ringing and the offset split by mismatch group
 ```
 
-`make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char`. One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`.
+`make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char`. One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`, with the extracted core, or on the schematic with `--schematic`.
 
 ## Layout of the repository
 
@@ -81,8 +96,10 @@ make check    # the measurement tests, then signoff run on signoff/gigbuf.toml
 |---|---|
 | `spice/` | one hand-written subcircuit a block, plus `gb_amp` (loop open) and `gigbuf` (follower) |
 | `bench/` | ngspice testbenches, and the iq command bench |
-| `measure/` | offset extractor, settling-time finder, loop-gain margins, noise contributors, raw-file reader |
+| `measure/` | offset extractor, settling-time finder, small-step overshoot, loop-gain margins, noise contributors, raw-file reader |
+| `layout/` | the core's floorplan script and the own rule script |
+| `crossings/` | the configuration and scripts of the runs outside CI |
 | `char/` | device characterization for sizing |
-| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | sign-off configurations, the copies of the locked limits, and the pending list |
 | `tests/` | pytest tests, their input decks in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, and the generated records of the runs outside CI |
