@@ -1,12 +1,15 @@
 """Each block's shortest bench at the range crossings, and the schematic headroom, into doc/crossings.md."""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.spicerun import FIGURE  # noqa: E402
+
 CONFIG = "crossings/crossings.toml"
 LOCKED = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CROSSINGS = ["ss_cold_typ", "ff_hot", "ss_hot_bcs", "ff_cold_wcs"]
@@ -24,7 +27,6 @@ BENCHES = [
     ("gb_out", "settle"),
     ("gb_tmctl, gb_core, gb_fold", "offset"),
 ]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def simulate(bench, corner, extra=()):

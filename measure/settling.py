@@ -119,10 +119,7 @@ def settle_edge(name, time, source, output, start, arrival, end, step, tolerance
         raise SettlingError(f"record too short or too coarse, fewer than 2 samples in the last "
                             f"{FINAL_SPAN:.0%} of the {name} window")
 
-    # Final value, weighted by time because the simulator's steps are uneven
-    span_time = np.concatenate(([span_start], time[span]))
-    span_value = np.concatenate(([np.interp(span_start, time, output)], output[span]))
-    final = np.trapezoid(span_value, span_time) / (span_time[-1] - span_time[0])
+    final = final_value(time, output, span_start, span)
 
     # Direction and reach
     initial = output[start]
@@ -158,6 +155,14 @@ def settle_edge(name, time, source, output, start, arrival, end, step, tolerance
         raise SettlingError(f"the {name} edge is too fast for its samples to give a slew rate")
     slew = (SLEW_TO - SLEW_FROM) * abs(moved) / (high - low)
     return Edge(start=t_start, settle=settled_at - t_start, slew=slew)
+
+
+def final_value(time, output, span_start, span):
+    """Mean of the output from span_start to the end of the window, weighted by time
+    because the simulator's steps are uneven."""
+    span_time = np.concatenate(([span_start], time[span]))
+    span_value = np.concatenate(([np.interp(span_start, time, output)], output[span]))
+    return np.trapezoid(span_value, span_time) / (span_time[-1] - span_time[0])
 
 
 def crossing(time, travel, level):

@@ -15,8 +15,8 @@ def overshoot(time, source, output, edge, end):
     window = slice(start, end + 1)
     t_start, t_end = time[start], time[end]
     span_start = t_end - settling.FINAL_SPAN * (t_end - t_start)
-    grid = np.linspace(span_start, t_end, 200)
-    final = np.interp(grid, time, output).mean()
+    span = np.flatnonzero((time >= span_start) & (time <= t_end))
+    final = settling.final_value(time, output, span_start, span)
     moved = final - output[start]
     if moved == 0 or np.sign(moved) != np.sign(edge[3] - edge[2]):
         raise settling.SettlingError("the output does not follow the source step")
