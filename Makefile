@@ -7,9 +7,11 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gigbuf.toml
 CORE_CONFIG := signoff/gb_core.toml
 CORE_GDS := build/gds/gb_core.gds
+MODEL_OSDI := build/model/gigbuf.osdi
+REPORTS := build/signoff/gigbuf/report.json build/signoff/gb_core/report.json
 TT_BENCHES := function supply settle gain stability offset
 
-.PHONY: all venv char sim layout extract crossings review test check clean
+.PHONY: all venv char sim layout extract model crossings review testmode datasheet test check clean
 
 all: check
 
@@ -39,6 +41,13 @@ layout: $(PYTHON)
 extract: layout
 	signoff extract $(CORE_CONFIG) gb_core
 
+# Verilog-A model of gb_amp, for long records; the model bench compiles its own copy
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/gigbuf.va
+	mkdir -p $(dir $@)
+	openvaf model/gigbuf.va -o $@
+
 # outside CI: range crossings and headroom, into doc/crossings.md
 crossings: $(PYTHON)
 	$(PYTHON) crossings/crossings.py
@@ -49,10 +58,29 @@ review: $(PYTHON)
 	signoff sim crossings/crossings.toml smallstep --corner ss_hot
 	$(PYTHON) crossings/offset_groups.py --corner ss_hot --samples 30
 
-test: $(PYTHON)
-	$(PYTHON) -m pytest -q
+# outside CI: tester readout of the test mode, 200 samples a corner, into doc/testmode.md
+testmode: $(PYTHON)
+	$(PYTHON) testmode/readout.py
 
-check: test layout
+# outside CI: the datasheet from the last sign-off runs and the generated records, into doc/datasheet.md
+datasheet: $(PYTHON) model $(REPORTS)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) datasheet/datasheet.py
+
+# sign-off reports for a clone that has none yet; make check always runs both afresh
+$(CORE_GDS):
+	$(MAKE) layout
+
+build/signoff/gigbuf/report.json: | $(PYTHON) $(CORE_GDS)
+	signoff run $(CONFIG)
+
+build/signoff/gb_core/report.json: | $(PYTHON) $(CORE_GDS)
+	signoff run $(CORE_CONFIG)
+
+# numpy's maths library would start a thread a core
+test: $(PYTHON)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
+
+check: test layout model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.spicerun import FIGURE  # noqa: E402
+from measure.figures import FigureError, figures  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
 LOCKED = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -41,11 +41,10 @@ def simulate(bench, corner, extra=()):
 
 def margins(corner, vout):
     log = ROOT / f"build/signoff/crossings.sim.headroom/spec/headroom/{corner}_vout_{vout}/run.log"
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    try:
+        found = figures(log.read_text())
+    except FigureError as error:
+        raise RuntimeError(f"{log}: {error}") from None
     if not any(name.startswith("margin_") for name in found):
         raise RuntimeError(f"{log}: no margin_ figure printed")
     return found

@@ -11,8 +11,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.figures import FigureError, figures  # noqa: E402
+
 MOS = re.compile(r"^(X\S+)\s.*\bsg13_hv_[np]mos\b", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*(vos_mv|nonflip_mv)\s*=\s*(\S+)")
 
 # flipping groups, by cell and instance name (units of a split device keep a numeric suffix)
 GROUPS = {
@@ -81,18 +84,19 @@ def run_group(selection, corner, samples, work, copies=True):
     if result.returncode != 0:
         raise RuntimeError(f"{selection}: {' '.join(command)} failed\n{result.stdout}{result.stderr}")
 
-    figures = np.full((samples, 2), np.nan)
+    values = np.full((samples, 2), np.nan)
     runs = copy / "build/signoff/gigbuf.sim.offset/spec/offset"
     for sample in range(1, samples + 1):
         folder = corner if nominal else f"{corner}_sample_{sample}"
-        log = (runs / folder / "post.log").read_text()
-        for line in log.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[sample - 1, 0 if match.group(1) == "vos_mv" else 1] = float(match.group(2))
-    if np.isnan(figures).any():
+        log = runs / folder / "post.log"
+        try:
+            printed = figures(log.read_text())
+        except FigureError as error:
+            raise RuntimeError(f"{selection}: {log}: {error}") from None
+        values[sample - 1] = [printed.get("vos_mv", np.nan), printed.get("nonflip_mv", np.nan)]
+    if np.isnan(values).any():
         raise RuntimeError(f"{selection}: a sample printed no vos_mv or nonflip_mv")
-    return figures
+    return values
 
 
 def report(corner, samples, offsets, copies):

@@ -70,15 +70,15 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R9
      - A planted circuit fault in the drawn core's schematic never reaches the simulation, which uses the extracted netlist.
      - medium
-     - The circuit fault that must move a model figure goes in a block that stays schematic. It comes with the model, which is not built yet.
-     - Pending with the model.
+     - The circuit fault that moves a model figure is planted in gb_bias, which stays schematic: the PMOS bias reference drawn at the tail's size (``tests/faults/tail_reference_size.patch``). Every ptail mirror then carries a sixth of its current, and the slew of both edges drops from about 5 to 0.8 V/us at ss_hot.
+     - Fault run of ``signoff run signoff/gigbuf.toml``: row settling moves from 0.348 us (met) to 1.87 us at ss_hot and is missed at three of the four corners. The model follows the fault (model_settling 3.2% at ss_hot with the fault in place), so the fault names the settling row.
    * - R10
      - A model whose slew is fitted from the settle stimulus copies a wrong slew and meets its row on the same stimulus.
      - medium
-     - Slew is to be fitted from a run of its own, and the settle stimulus kept for the comparison.
-     - Pending with the model.
+     - The model bench fits slew, and the sharpness with which each edge leaves slewing, on a step of its own (1.6 to 0.2 V and back, falling edge first), and runs the settle stimulus (0.3 to 1.5 V and back) only for the comparison.
+     - ``tests/test_modelfit.py``: a behavioural amplifier of known parameters is fitted on the fitting step and then predicts its own settling on the settle stimulus within 5% (0.25% in the last run), and unequal edges are told apart in both orders.
    * - R11
      - The settle stimulus does not reach either output limit, so it cannot give the model's swing.
      - medium
-     - Swing is to come from an open-loop DC run with the tester load and the input overdriven.
-     - Pending with the model.
+     - The swing limits come from an open-loop DC sweep of gb_amp with the tester load, the input overdriven by up to 100 mV either way around 1.0 V. The fit refuses a sweep whose ends are not flat.
+     - Model bench at every corner in CI (vout_high_v and vout_low_v in its log), and ``tests/test_modelfit.py`` on a synthetic clipped transfer, an unclipped one and an inverted one.

@@ -6,7 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+from measure.figures import FigureError, figures
+
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # the kit's corner section names at the typical corner
@@ -62,9 +63,7 @@ def run(deck_text, folder, name):
     for line in log.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "gmin" not in line.lower():
             raise SpiceError(f"{name}: {line.strip()}")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
+    try:
+        return figures(log)
+    except FigureError as error:
+        raise SpiceError(f"{name}: {error}, see {folder / (name + '.log')}") from None

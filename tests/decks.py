@@ -5,9 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.figures import FIGURE, figure_lines, figures  # noqa: F401
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"(\w+) = (\S+)$")
 
 
 def simulate(deck, directory, output=None):
@@ -23,6 +24,14 @@ def parameters(deck):
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)=(\S+)", line):
                 found[name] = float(value)
+    return found
+
+
+def printed(result):
+    """The figures of an entry run that printed nothing else."""
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert len(found) == len(result.stdout.splitlines()), result.stdout
     return found
 
 

@@ -5,7 +5,7 @@ import pytest
 from numpy.polynomial import Polynomial
 
 import decks
-from decks import CASES, FIGURE, parameters
+from decks import CASES, figure_lines, parameters
 from measure import loopgain, rawfile
 
 MHZ = 1e6
@@ -139,13 +139,13 @@ def test_entry_prints_every_crossing(sweeps, tmp_path):
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    figures = [FIGURE.match(line) for line in lines if FIGURE.match(line)]
-    assert [match[1] for match in figures] == ["pm_deg"] * 8 + ["gain_margin_db"] * 6
-    assert [float(match[2]) for match in figures[:8]] == pytest.approx(expected_pm, abs=0.5)
-    assert [float(match[2]) for match in figures[8:]] == pytest.approx(expected_gm, abs=0.1)
+    figures = figure_lines(result.stdout)
+    assert [name for name, _ in figures] == ["pm_deg"] * 8 + ["gain_margin_db"] * 6
+    assert [value for _, value in figures[:8]] == pytest.approx(expected_pm, abs=0.5)
+    assert [value for _, value in figures[8:]] == pytest.approx(expected_gm, abs=0.1)
 
     plain = lines[len(figures):]
-    assert len(plain) == 7 and not any(FIGURE.match(line) or "=" in line for line in plain)
+    assert len(plain) == 7 and not any("=" in line for line in plain)
     assert plain[0].startswith("mode 0, input 0.2 V: unity gain at 0.905 MHz (PM 59.3 deg)")
     assert plain[4] == ("mode 1, input 1.0 V: unity gain at 1.05 MHz (PM 87.3 deg), 4.5 MHz (PM 54.3 deg), "
                         "5.32 MHz (PM -50.7 deg); phase -180 deg at 4.97 MHz (GM -4.1 dB)")

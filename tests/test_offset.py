@@ -3,7 +3,7 @@ import os
 import pytest
 
 import decks
-from decks import FIGURE, parameters, simulate
+from decks import parameters, printed, simulate
 from measure import offset
 
 MICROVOLT_IN_MV = 1e-3
@@ -11,13 +11,6 @@ MICROVOLT_IN_MV = 1e-3
 
 def entry(*arguments, env=None):
     return decks.entry("measure.offset", *arguments, env=env)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(FIGURE.match(line) for line in lines), result.stdout
-    return {FIGURE.match(line)[1]: float(FIGURE.match(line)[2]) for line in lines}
 
 
 def known(deck):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import decks
-from decks import FIGURE, parameters
+from decks import parameters, printed
 from measure import rawfile, settling
 
 TOLERANCE = 1e-3
@@ -52,10 +52,7 @@ def test_known_exponentials(deck, tmp_path):
 
     result = entry(tmp_path)
 
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert all(FIGURE.match(line) for line in lines), result.stdout
-    figures = {FIGURE.match(line)[1]: float(FIGURE.match(line)[2]) for line in lines}
+    figures = printed(result)
     assert list(figures) == list(known(deck))
     assert figures == pytest.approx(known(deck), rel=0.01)
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import decks
-from decks import FIGURE
+from decks import printed
 from measure import settling, smallstep
 
 
@@ -86,7 +86,6 @@ def test_entry_prints_every_figure(tmp_path):
 
     result = decks.entry("measure.smallstep", tmp_path)
 
-    assert result.returncode == 0, result.stderr
-    figures = {FIGURE.match(line)[1]: float(FIGURE.match(line)[2]) for line in result.stdout.splitlines()}
+    figures = printed(result)
     assert figures["overshoot_rise_pct"] == pytest.approx(peak(0.5), rel=0.03)
     assert figures["overshoot_fall_pct"] == pytest.approx(peak(0.7), rel=0.03)

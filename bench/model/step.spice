@@ -1,0 +1,23 @@
+gigbuf model fit, 1.6 to 0.2 V step and return through 1 kOhm
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 10u
+vsrc src 0 pwl(0 1.6 0.5u 1.6 0.502u 0.2 3u 0.2 3.002u 1.6)
+rsrc src in 1k
+vswap swapsrc 0 0
+rswap swapsrc swap 1k
+
+xdut vdd vss in out ibias swap gigbuf
+rload out load 10k
+cload out 0 20p
+vload load 0 1.65
+
+.options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-10
+.control
+set num_threads=1
+save v(src) v(out)
+tran 1n 5.5u 0 1n
+write step.raw v(src) v(out)
+.endc
+.end

@@ -1,0 +1,54 @@
+gigbuf test-mode readout at 0.2, 1.0 and 1.6 V in, normal and swapped, one mismatch sample
+.include $ROOT/spice/gb_amp.spice
+.include $ROOT/spice/gigbuf.spice
+
+.param level=1.0 swapmode=0
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 10u
+vsrc src 0 {level}
+rsrc src in 1k
+vswap swapsrc 0 {swapmode*vdd}
+rswap swapsrc swap 1k
+
+xdut vdd vss in out ibias swap gigbuf
+rload out load 10k
+cload out 0 20p
+vload load 0 1.65
+
+.options reltol=1e-5 gshunt=1e-10
+.control
+set num_threads=1
+save v(in) v(out)
+
+alterparam level=0.2
+alterparam swapmode=0
+reset
+op
+write testmode_0p2_normal.raw v(in) v(out)
+alterparam swapmode=1
+reset
+op
+write testmode_0p2_swapped.raw v(in) v(out)
+
+alterparam level=1.0
+alterparam swapmode=0
+reset
+op
+write testmode_1p0_normal.raw v(in) v(out)
+alterparam swapmode=1
+reset
+op
+write testmode_1p0_swapped.raw v(in) v(out)
+
+alterparam level=1.6
+alterparam swapmode=0
+reset
+op
+write testmode_1p6_normal.raw v(in) v(out)
+alterparam swapmode=1
+reset
+op
+write testmode_1p6_swapped.raw v(in) v(out)
+.endc
+.end

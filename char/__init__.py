@@ -1,0 +1,1 @@
+"""Device characterization of the sg13_hv MOS for sizing."""

@@ -1,0 +1,313 @@
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from datasheet import model_settle, records
+from datasheet.records import InputError
+
+CASES = Path(__file__).parent / "cases"
+LIMITS = CASES / "datasheet_limits.toml"
+VALUES = CASES / "datasheet_values.csv"
+CORNERS = ["tt", "ss", "ss_hot"]
+
+
+def rows():
+    return {row.name: row for row in records.read_limits(LIMITS)[1]}
+
+
+def summaries(values_path=VALUES):
+    values = records.read_values(values_path)
+    return [records.summarise(row, values, CORNERS) for row in rows().values()]
+
+
+def reordered(tmp_path, order):
+    lines = VALUES.read_text().splitlines()
+    body = lines[1:]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([lines[0], *order(body)]) + "\n")
+    return path
+
+
+def copy_with(tmp_path, source, old, new):
+    path = tmp_path / source.name
+    text = source.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# known answers
+def test_summary_of_known_rows():
+    found = {summary.row.name: summary for summary in summaries()}
+
+    gain = found["dc_gain"]
+    assert (gain.least.value, gain.typical.value, gain.greatest.value) == (78.5, 96.0, 99.5)
+    assert gain.worst.where == "ss_hot vout=0.3"
+    assert gain.count == 6 and gain.met
+
+    settle = found["settling"]
+    assert (settle.least.value, settle.typical.value, settle.greatest.value) == (0.30, 0.30, 0.41)
+    assert settle.worst.where == "ss"
+
+    offset = found["offset_3sigma"]
+    assert (offset.least.value, offset.typical.value, offset.greatest.value) == (-2.1, -1.8, 2.4)
+    assert offset.worst.where == "ss_hot, 3sigma of 30 samples"
+
+    noise = found["noise_10k"]
+    assert noise.worst.value == 31.2 and not noise.met
+
+
+@pytest.mark.parametrize("order", [lambda lines: lines, lambda lines: lines[::-1],
+                                   lambda lines: sorted(lines, key=lambda line: line.split(",")[-3])],
+                         ids=["as written", "reversed", "by value"])
+def test_summary_does_not_depend_on_order(tmp_path, order):
+    expected = [(summary.least, summary.typical, summary.greatest, summary.worst) for summary in summaries()]
+
+    found = summaries(reordered(tmp_path, order))
+
+    assert [(summary.least, summary.typical, summary.greatest, summary.worst) for summary in found] == expected
+
+
+@pytest.mark.parametrize("first, second", [("0.30", "0.41"), ("0.41", "0.30")])
+def test_least_and_greatest_in_both_orders(tmp_path, first, second):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nsettling,tt,{first},us,layout\nsettling,ss,{second},us,layout\n"
+                    "settling,ss_hot,0.35,us,layout\n")
+
+    summary = records.summarise(rows()["settling"], records.read_values(path), CORNERS)
+
+    assert summary.least.value == 0.30 and summary.greatest.value == 0.41
+    assert summary.worst.value == 0.41
+
+
+@pytest.mark.parametrize("where, corner", [("ss_hot vout=0.3", "ss_hot"), ("ss vout=0.3", "ss"),
+                                           ("ss_hot, 3sigma of 30 samples", "ss_hot"), ("tt sample 7", "tt")])
+def test_corner_of_takes_the_longest_name(where, corner):
+    assert records.corner_of(where, CORNERS) == corner
+
+
+def test_report_and_table_agree_with_the_values():
+    found = summaries()
+
+    report, statuses = records.read_report(CASES / "datasheet_report.json", found)
+    table = records.check_table(CASES / "datasheet_table.md", found)
+
+    assert report["verdict"] == "PASS"
+    assert statuses == {"dc_gain": "met", "settling": "met", "offset_3sigma": "met", "noise_10k": "missed"}
+    assert table["noise_10k"] == "missed on the schematic (stretch)"
+
+
+# missing and garbled inputs
+def test_missing_values_file_is_named(tmp_path):
+    with pytest.raises(InputError, match="values.csv is missing"):
+        records.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("settling,ss,0.41,", "settling,ss,fast,", "'fast' is not a number"),
+    ("settling,ss,0.41,", "settling,ss,nan,", "value nan"),
+    ("row,where,value,unit,netlist", "row,where,value", "columns"),
+    ("settling,ss,0.41,us,schematic", "settling,ss,0.41,us", "4 fields"),
+])
+def test_garbled_values_fail(tmp_path, old, new, message):
+    with pytest.raises(InputError, match=message):
+        records.read_values(copy_with(tmp_path, VALUES, old, new))
+
+
+def test_missing_corner_fails(tmp_path):
+    path = reordered(tmp_path, lambda lines: [line for line in lines if not line.startswith("settling,ss_hot")])
+
+    with pytest.raises(InputError, match="settling: no value at ss_hot"):
+        summaries(path)
+
+
+def test_missing_sample_value_fails(tmp_path):
+    path = reordered(tmp_path, lambda lines: [line for line in lines if not line.endswith("2.4,mV,schematic")])
+
+    with pytest.raises(InputError, match="offset_3sigma: 1 values at ss_hot, expected 2"):
+        summaries(path)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(InputError, match="'ff settling' names none"):
+        summaries(copy_with(tmp_path, VALUES, "settling,tt,", "settling,ff settling,"))
+
+
+def test_report_at_odds_with_values_fails(tmp_path):
+    path = copy_with(tmp_path, CASES / "datasheet_report.json", "3 values from 0.3 to 0.41", "3 values from 0.3 to 0.52")
+
+    with pytest.raises(InputError, match="settling reads"):
+        records.read_report(path, summaries())
+
+
+def test_report_without_a_row_fails(tmp_path):
+    report = json.loads((CASES / "datasheet_report.json").read_text())
+    report["checks"]["spec"]["notes"] = []
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+
+    with pytest.raises(InputError, match="no note on stretch row noise_10k"):
+        records.read_report(path, summaries())
+
+
+def test_truncated_report_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text((CASES / "datasheet_report.json").read_text()[:200])
+
+    with pytest.raises(InputError, match="not valid JSON"):
+        records.read_report(path, summaries())
+
+
+def test_table_status_at_odds_with_values_fails(tmp_path):
+    path = copy_with(tmp_path, CASES / "datasheet_table.md", "missed on the schematic (stretch)",
+                     "met on the schematic (stretch)")
+
+    with pytest.raises(InputError, match="noise_10k is 'met"):
+        records.check_table(path, summaries())
+
+
+# generated records
+def copied_testmode(tmp_path, image=True):
+    path = tmp_path / "testmode.md"
+    shutil.copy(CASES / "datasheet_testmode.md", path)
+    if image:
+        (tmp_path / "datasheet_hist.png").write_bytes(b"\x89PNG\r\n")
+    return path
+
+
+def test_testmode_results(tmp_path):
+    record = records.read_testmode(copied_testmode(tmp_path), ["tt", "ss"])
+
+    assert record["commands"] == ["python testmode/readout.py", "make testmode"]
+    assert record["samples"] == 50
+    worst = max(record["results"], key=lambda result: abs(result.worst))
+    assert (worst.corner, worst.level, worst.worst, worst.sample, worst.outside) == ("ss", "0.2 V", 0.512, 3, 1)
+    assert record["results"][0].error_span == (-0.056, 0.049)
+
+
+def test_testmode_record_missing_fails(tmp_path):
+    with pytest.raises(InputError, match="tester readout record .*testmode.md is missing"):
+        records.read_testmode(tmp_path / "testmode.md", ["tt"])
+
+
+def test_testmode_record_without_a_corner_fails(tmp_path):
+    with pytest.raises(InputError, match="no result at ss_hot"):
+        records.read_testmode(copied_testmode(tmp_path), ["tt", "ss", "ss_hot"])
+
+
+def test_testmode_record_without_its_histogram_fails(tmp_path):
+    with pytest.raises(InputError, match="datasheet_hist.png, which is missing"):
+        records.read_testmode(copied_testmode(tmp_path, image=False), ["tt"])
+
+
+def test_garbled_testmode_line_fails(tmp_path):
+    path = copied_testmode(tmp_path)
+    path.write_text(path.read_text().replace("+0.0460 mV", "+0.0460 V"))
+
+    with pytest.raises(InputError, match="not in mV"):
+        records.read_testmode(path, ["tt"])
+
+
+def test_crossings_record():
+    record = records.read_crossings(CASES / "datasheet_crossings.md")
+
+    assert record["commands"][1] == "make crossings"
+    assert record["corners"] == ["ff_hot"] and record["rows"] == 2 and record["failed"] == 0
+    assert [row["Bench"] for row in record["missed"]] == ["settle"]
+    assert record["headroom_short"] == [("out_nmos at 0.2 V out", "tt", "34"), ("out_nmos at 0.2 V out", "ff_hot", "6")]
+
+
+def test_crossings_count_at_odds_with_table_fails(tmp_path):
+    path = copy_with(tmp_path, CASES / "datasheet_crossings.md", "1 row figures missed", "0 row figures missed")
+
+    with pytest.raises(InputError, match="counts 0 missed rows, its table holds 1"):
+        records.read_crossings(path)
+
+
+# configurations
+def test_layout_in_an_included_configuration_labels_the_extracted_core(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/buffer.toml").write_text('[[cell]]\nname = "gb_core"\nlayout = "gb_core.gds"\n')
+    (tmp_path / "own.toml").write_text('include = "signoff/buffer.toml"\n')
+    run = tmp_path / "run"
+    (run / "netlists").mkdir(parents=True)
+    (run / "netlists/gb_core.spice").write_text("* gb_core, extracted by Magic\n")
+
+    assert records.netlist_label(tmp_path, "own.toml", run) == "extracted core"
+
+    (run / "netlists/gb_core.spice").write_text("* gb_core schematic\n")
+    with pytest.raises(InputError, match="does not say that it was extracted"):
+        records.netlist_label(tmp_path, "own.toml", run)
+
+
+# model decks
+def test_model_deck_moves_the_source_and_loads_the_model():
+    template = "title\n.include $ROOT/x.spice\nvsrc src 0 pwl(0 0.3 0.5u 0.3)\n.control\ntran 1n 5u\n.endc\n"
+    corner = model_settle.Corner(name="tt", supply=".param vdd=3.3", parameters=".param model_a0=1e5")
+
+    deck = model_settle.deck(template, corner, 0.2, 1.4, "/root", "/root/model.osdi")
+
+    lines = deck.splitlines()
+    assert lines[0].startswith("gigbuf Verilog-A model, 0.2 to 1.4 V")
+    assert "vsrc src 0 pwl(0 0.2 0.5u 0.2 0.502u 1.4 3u 1.4 3.002u 0.2)" in lines
+    assert ".include $ROOT/x.spice" not in lines
+    assert lines.index("pre_osdi /root/model.osdi") == lines.index(".control") + 1
+    assert lines[1:5] == [".param vdd=3.3", ".param model_a0=1e5", ".include /root/model/gb_amp.spice",
+                          ".include /root/spice/gigbuf.spice"]
+
+
+def test_model_pairs_cover_every_level_once():
+    pairs = model_settle.pairs()
+
+    assert len(pairs) == 10 and len(set(pairs)) == 10
+    assert all(low < high for low, high in pairs)
+
+
+def test_model_parameters_missing_one_fail(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=3.3\n")
+    (tmp_path / "parameters.spice").write_text(".param model_a0=1e5\n")
+    wrapper = tmp_path / "gb_amp.spice"
+    wrapper.write_text(".model m gigbuf_amp a0={model_a0} fp1={model_fp1}\n")
+
+    with pytest.raises(InputError, match="lacks model_fp1"):
+        model_settle.fitted_corner(tmp_path, "tt", wrapper)
+
+
+# the generator
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project tree with both sign-off runs from the case files and nothing else."""
+    from datasheet import datasheet
+
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(LIMITS, tmp_path / "signoff/limits.toml")
+    for name in ("gigbuf", "gb_core"):
+        (tmp_path / f"signoff/{name}.toml").write_text('include = "signoff/limits.toml"\n')
+        run = tmp_path / "build/signoff" / name
+        (run / "spec").mkdir(parents=True)
+        (run / "netlists").mkdir()
+        shutil.copy(VALUES, run / "spec/values.csv")
+        shutil.copy(CASES / "datasheet_table.md", run / "spec/table.md")
+        shutil.copy(CASES / "datasheet_report.json", run / "report.json")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    monkeypatch.setattr("sys.argv", ["datasheet.py", "--out", str(tmp_path / "doc")])
+    return tmp_path, datasheet
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("build/signoff/gigbuf/report.json", "sign-off report .*gigbuf/report.json is missing"),
+    ("build/signoff/gb_core/spec/values.csv", "values file .*gb_core/spec/values.csv is missing"),
+    ("doc/testmode.md", "tester readout record .*doc/testmode.md is missing"),
+])
+def test_generator_names_a_missing_input(project, capsys, missing, message):
+    root, datasheet = project
+    path = root / missing
+    if path.exists():
+        path.unlink()
+
+    assert datasheet.main() == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not (root / "doc/datasheet.md").exists()

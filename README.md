@@ -51,7 +51,7 @@ Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold 
 | Output quiescent current over typical | 0.5 to 2 | 0.91 to 1.12 | 0.91 to 1.12 | ss_cold, ff_cold |
 | Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.012 mV | 0.036 mV | ss_hot |
 | Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | 0.0054 mV | ss_hot |
-| Model against transistors, settling time | within 15% | not built | not built | |
+| Model against transistors, settling time | within 15% | 1.08% | 0.85% | ss_hot |
 | Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 31.3 nV/rtHz, missed | 31.2 nV/rtHz, missed | ss_hot |
 | Offset 3-sigma (stretch) | at most 3 mV | 2.13 mV | 1.83 mV | ss_hot |
 
@@ -59,7 +59,7 @@ The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's ph
 
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges and the headroom deck at every corner, and writes `doc/crossings.md`. Every row is met there. The headroom budget of 100 mV holds for every stacked device at 0.3, 1.0 and 1.6 V out, and the output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
 
-The open items, with their reasons, are listed in `signoff/pending`.
+The open items, with their reasons, are listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives every row at every corner, the curves, the tester readout over 200 mismatch samples a corner ([record](doc/testmode.md)) and the settling between levels from the model.
 
 ## Drawn core
 
@@ -67,12 +67,29 @@ The open items, with their reasons, are listed in `signoff/pending`.
 
 ![gb_core layout](doc/gb_core_layout.png)
 
+## Model
+
+`model/gigbuf.va` is a Verilog-A model of `gb_amp`, with the same pins, for records too long for transistors. `make model` compiles it with OpenVAF into `build/model/gigbuf.osdi`, and `model/gb_amp.spice` wraps it as a `gb_amp` subcircuit that takes its parameters from `.param model_...` lines, so any bench that includes `spice/gigbuf.spice` runs on it. The model is a transconductor into a dominant RC node, whose current saturates at the slew current of each edge, followed by a soft swing limit and an output resistance. The load stays in the bench, so rout with the load capacitance gives the second pole.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| a0, fp1 | DC gain without load, dominant pole | open-loop AC at 1.0 V out with the tester load, matched at DC and at the unity-gain frequency |
+| rout | output resistance | the phase margin, read as a second pole against the load |
+| slew_rise, slew_fall | slew current over the dominant node's capacitance, each edge | a follower step of 1.6 to 0.2 V and back |
+| sharp_rise, sharp_fall | how abruptly each edge leaves slewing (1 soft, 16 a hard limit) | the same step, settling time of each edge |
+| vout_high, vout_low | swing limits of the source behind rout | open-loop DC sweep, input overdriven around 1.0 V |
+| vos, vos_fixed | output offset that changes sign with `swap`, and the part that does not | operating point at 1.0 V in, both modes |
+| iq, rbias | supply current, bias pin | the same operating point |
+
+The model bench (`bench/model.py`, row model_settling) runs these four transistor runs at its corner, fits the parameters, and refines slew and sharpness on the model's own run of the fitting step. It then runs the settle bench's stimulus (0.3 to 1.5 V and back), which served no fit, on the transistors and on the model, and prints the difference of the settling times over the transistors' own, in percent. The limits behind rout can lie a little beyond the rails, because with the tester load they must put the output where the transistors' is.
+
 ## Getting started
 
 The project needs these tools on the machine, which it does not install:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with OSDI support.
+- OpenVAF (`openvaf`), to compile the Verilog-A model.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 - A Python with the `klayout` module (0.30) at `$PYTHON_EXE` (default `/opt/eda/bin/python3`), for the kit's PCells.
 - Python 3.11 with the `venv` module.
@@ -83,9 +100,12 @@ The Python packages of `requirements.txt` are installed into `.venv` by the firs
 make sim        # the whole buffer at the typical corner, bench by bench
 make layout     # draw gb_core, check LU.b and wide-metal spacing, write its picture
 make extract    # the extracted core, build/extracted/gb_core.spice
-make check      # the tests, the layout, then signoff run on both configurations
+make model      # the Verilog-A model, build/model/gigbuf.osdi
+make check      # the tests, the layout, the model, then signoff run on both configurations
 make crossings  # outside CI: range crossings and headroom into doc/crossings.md
 make review     # outside CI: small-step ringing and the offset split by mismatch group
+make testmode   # outside CI: tester readout, 200 samples a corner, into doc/testmode.md
+make datasheet  # outside CI: doc/datasheet.md from the last sign-off runs and the records
 ```
 
 `make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char`. One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`, with the extracted core, or on the schematic with `--schematic`.
@@ -95,11 +115,14 @@ make review     # outside CI: small-step ringing and the offset split by mismatc
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, plus `gb_amp` (loop open) and `gigbuf` (follower) |
-| `bench/` | ngspice testbenches, and the iq command bench |
-| `measure/` | offset extractor, settling-time finder, small-step overshoot, loop-gain margins, noise contributors, raw-file reader |
+| `bench/` | ngspice testbenches, and the iq and model command benches (the model's own decks in `bench/model/`) |
+| `model/` | the Verilog-A model and its subcircuit wrapper |
+| `measure/` | offset extractor, settling-time finder, small-step overshoot, loop-gain margins, noise contributors, model fit, raw-file and figure readers |
 | `layout/` | the core's floorplan script and the own rule script |
-| `crossings/` | the configuration and scripts of the runs outside CI |
+| `crossings/` | the configuration and scripts of the range crossings |
+| `testmode/` | the tester readout, run outside CI |
+| `datasheet/` | the datasheet generator and its noise sweep |
 | `char/` | device characterization for sizing |
 | `signoff/` | sign-off configurations, the copies of the locked limits, and the pending list |
 | `tests/` | pytest tests, their input decks in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, and the generated records of the runs outside CI |
+| `doc/` | design review table, design notes, the generated datasheet and the generated records of the runs outside CI |

@@ -127,3 +127,17 @@ The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossin
 ## Drawn core
 
 The core is drawn by `layout/gb_core.py` with the kit's PCells, 51.1 by 114.9 um (5871 um2). The pair is four 40 um units a side, ABBA over BAAB in its own well, and the mirror eight 20 um units a side over four rows, both with dummies at the row ends. Magic's extraction counts every gate's area as a capacitor from poly to the well as well, which the transistor model already holds, so the extracted netlist carries about 265 fF more than the wiring (160 fF from dio to vdd, 35 fF from each pair gate to tail). We keep it, because it errs on the slow side.
+
+## Model leaving slew too gently
+
+The first model limited its input stage with a tanh, as a bipolar pair would. It met model_settling at every corner, but at ff_cold it settled 11.1% faster than the transistors (0.251 against 0.283 us, `signoff sim signoff/gigbuf.toml model --corner ff_cold`, extracted core), and at tt 5.7% slower. The transistors overshoot by about 8 mV as the rising edge leaves slewing, which the tanh never does.
+
+A limit of the form x / (1 + |x|^n)^(1/n) lets the sharpness n set how abruptly the loop leaves slewing. With one n for both edges, no value suited every corner. Refitting slew for each n and running the settle stimulus gave these errors of the worst edge (model minus transistors, from the run folders of the four corners, extracted core):
+
+| n | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 1.0 | +4.6% | +14.2% | +11.9% | -0.0% |
+| 1.5 | -1.5% | +8.7% | +5.9% | -6.4% |
+| 2.0 | -4.4% | +5.8% | +3.3% | -9.3% |
+
+At tt, ss_hot and ss_cold the model's falling edge was 9 to 20% slow whatever n was, while the rising edge wanted a different n at each corner, so the two edges needed their own n. The errors on the fitting step had the same sign as those on the settle stimulus and lay within 3 points of them, so we fit the sharpness of each edge on the fitting step, by bisection between 1 and 16, and keep the settle stimulus for the comparison alone. The model then meets model_settling within 0.9% at every corner. The falling edge at tt and ss_cold, and both edges at ss_hot, end at the bound of 16, which is a hard limit. There the transistors leave slewing faster than any such limit does, most likely because the output devices' transconductance rises with the slewing current while the model's rout stays fixed. The fitting step still settles within 1% of the transistors at those corners.
