@@ -31,8 +31,9 @@ module gigbuf_amp(vdd, vss, inp, inm, out, ibias, swap);
     parameter real iq = 300e-6 from [0:inf);
     parameter real rbias = 100e3 from (0:inf);
 
-    // scale of the dominant node, corner width of the swing limit
-    parameter real cdom = 1e-12 from (0:inf);
+    // scale of the dominant node, large enough that a simulator shunt of 1e-10 S on it does not
+    // lower the gain, and corner width of the swing limit
+    parameter real cdom = 1e-9 from (0:inf);
     parameter real knee = 0.01 from (0:inf);
 
     real rdom, gm, mode, error, drive, irise, ifall, target, iout;

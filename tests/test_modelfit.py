@@ -270,3 +270,21 @@ def test_the_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
 
     assert bench.main() == 1
     assert "model: error" in capsys.readouterr().err
+
+
+def test_the_model_fitted_to_itself_returns_its_parameters(tmp_path):
+    bench = load_bench()
+    known = modelfit.Parameters(a0=4e4, fp1=90.0, rout=350.0, slew_rise=6e6, slew_fall=4e6, sharp_rise=2.0,
+                                sharp_fall=4.0, vout_high=3.1, vout_low=0.15, vos=0.7e-3, vos_fixed=-0.1e-3,
+                                iq=320e-6, rbias=75e3)
+    header = ".param vdd=3.3"
+    osdi = bench.compile_model(tmp_path)
+    _, fitted, _ = bench.characterise(bench.behavioural(header, known, osdi), tmp_path)
+
+    for name in ("a0", "fp1", "rout", "iq", "rbias"):
+        assert getattr(fitted, name) == pytest.approx(getattr(known, name), rel=0.02), name
+    assert fitted.vout_high == pytest.approx(3.1, abs=2e-3)
+    assert fitted.vout_low == pytest.approx(0.15, abs=2e-3)
+    assert fitted.vos == pytest.approx(0.7e-3, rel=0.01)
+    assert fitted.vos_fixed == pytest.approx(-0.1e-3, rel=0.02)
+    assert fitted.slew_rise > fitted.slew_fall
