@@ -89,11 +89,11 @@ The largest noise contributors at ss_hot and 10 kHz on the schematic, referred t
 
 | Run | Command | Netlist | Notes |
 |---|---|---|---|
-| sign-off | `signoff run signoff/gigbuf.toml` | extracted core | verdict PASS, report written 2026-12-25 13:20 |
-| core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-25 13:03 |
-| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 96 s |
+| sign-off | `signoff run signoff/gigbuf.toml` | extracted core | verdict PASS, report written 2026-12-25 14:14 |
+| core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-25 14:14 |
+| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 111 s |
 | schematic noise | `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 4 s |
-| noise sweep | `signoff sim datasheet/datasheet.toml noise_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 4 s |
+| noise sweep | `signoff sim datasheet/datasheet.toml noise_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 5 s |
 | model levels | `make datasheet` | model | `datasheet/model_settle.py`, 80 edges in 1 s, parameters fitted by the sign-off run's model bench |
 | tester readout | `make testmode` | schematic | Test-mode readback record |
 | range crossings | `make crossings` | extracted core, headroom on the schematic | Range crossings record |
