@@ -15,8 +15,10 @@ vsrc src 0 pwl(0 0.2
 rsrc src in 1k
 vswap swapsrc 0 pwl(0 0 16u 0 16.002u {vdd})
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
-xdut vdd vss in out ibias swap gigbuf
+xdut vdd vss in out ibias swap en gigbuf
 rload out load 10k
 cload out 0 20p
 vload load 0 1.65

@@ -8,10 +8,12 @@ vsrc src 0 {vout}
 rsrc src in 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * The loop stays closed at DC, so the operating point is the follower's own. At 1 Hz
 * the gate draws no current, and -v(out)/v(inm) is the open-loop gain.
-xdut vdd vss in inm out ibias swap gb_amp
+xdut vdd vss in inm out ibias swap en gb_amp
 vprobe inm out dc 0 ac 1
 
 rload out load 10k

@@ -8,9 +8,11 @@ vsrc src 0 {vout}
 rsrc src in 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * follower
-xdut vdd vss in out out ibias swap gb_amp
+xdut vdd vss in out out ibias swap en gb_amp
 
 rload out load 10k
 cload out 0 20p

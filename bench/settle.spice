@@ -9,8 +9,10 @@ vsrc src 0 pwl(0 0.3 0.5u 0.3 0.502u 1.5 3u 1.5 3.002u 0.3)
 rsrc src in 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
-xdut vdd vss in out ibias swap gigbuf
+xdut vdd vss in out ibias swap en gigbuf
 rload out load 10k
 cload out 0 20p
 vload load 0 1.65

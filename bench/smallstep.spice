@@ -9,9 +9,11 @@ vsrc src 0 pwl(0 1.0 0.5u 1.0 0.502u 1.01 3u 1.01 3.002u 1.0)
 rsrc src in 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * no tester resistor, so the loop sees its lightest load
-xdut vdd vss in out ibias swap gigbuf
+xdut vdd vss in out ibias swap en gigbuf
 cload out 0 5p
 
 .options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-10

@@ -16,9 +16,11 @@ vsrc src 0 {vin}
 rsrc src in 1k
 vswap swapsrc 0 {swapmode*vdd}
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * follower loop broken between out and inm by a voltage and a current probe
-xdut vdd vss in inm out ibias swap gb_amp
+xdut vdd vss in inm out ibias swap en gb_amp
 vprobe inm out dc 0 ac {1-inject}
 iprobe 0 inm dc 0 ac {inject}
 

@@ -7,9 +7,11 @@ vss vss 0 0
 ibias vdd ibias 10u
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 vsrc src 0 1.65
 rsrc src in 1k
-xdut vdd vss in out ibias swap gigbuf
+xdut vdd vss in out ibias swap en gigbuf
 rload out load 10k
 cload out 0 20p
 vload load 0 1.65

@@ -10,8 +10,10 @@ vsrc src 0 dc 1.0 ac 1
 rsrc src in 1k noisy=0
 vswap swapsrc 0 0
 rswap swapsrc swap 1k noisy=0
+ven ensrc 0 {vdd}
+ren ensrc en 1k noisy=0
 
-xdut vdd vss in out ibias swap gigbuf
+xdut vdd vss in out ibias swap en gigbuf
 rload out load 10k
 cload out 0 20p
 vload load 0 1.65

@@ -52,6 +52,19 @@ def measure(time, source, output, tolerance=TOLERANCE):
     edges are found on the source alone, and each window runs from one edge
     start to the next, or to the end of the record.
     """
+    time, source, output = checked(time, source, output, tolerance)
+
+    edges = find_edges(source)
+    results = {}
+    for number, (start, arrival, old, new) in enumerate(edges):
+        end = edges[number + 1][0] if number + 1 < len(edges) else time.size - 1
+        name = "rise" if new > old else "fall"
+        results[name] = settle_edge(name, time, source, output, start, arrival, end, new - old, tolerance)
+    return Settling(rise=results["rise"], fall=results["fall"])
+
+
+def checked(time, source, output, tolerance):
+    """The three waves as float arrays, or SettlingError if they cannot form a record."""
     time, source, output = (np.asarray(wave, dtype=float) for wave in (time, source, output))
     if not time.ndim == source.ndim == output.ndim == 1 or not time.size == source.size == output.size:
         raise SettlingError("time, source and output must be 1-D and of one length")
@@ -63,14 +76,7 @@ def measure(time, source, output, tolerance=TOLERANCE):
         raise SettlingError("time does not increase from sample to sample")
     if not tolerance > 0:
         raise SettlingError(f"tolerance must be positive, got {tolerance}")
-
-    edges = find_edges(source)
-    results = {}
-    for number, (start, arrival, old, new) in enumerate(edges):
-        end = edges[number + 1][0] if number + 1 < len(edges) else time.size - 1
-        name = "rise" if new > old else "fall"
-        results[name] = settle_edge(name, time, source, output, start, arrival, end, new - old, tolerance)
-    return Settling(rise=results["rise"], fall=results["fall"])
+    return time, source, output
 
 
 def find_edges(source):
@@ -132,20 +138,7 @@ def settle_edge(name, time, source, output, start, arrival, end, step, tolerance
         raise SettlingError(f"the output gets only {progress:.0%} of the way on the {name} edge "
                             f"by the end of its window")
 
-    # Last exit from the band
-    deviation = output[window] - final
-    outside = np.flatnonzero(np.abs(deviation) > tolerance)
-    if outside.size == 0:
-        raise SettlingError(f"the output never leaves the {tolerance * 1e3:g} mV band on the {name} edge")
-    last = start + outside[-1]
-    if last == end:
-        raise SettlingError(f"the output has not settled on the {name} edge by the end of its window")
-    bound = final + np.copysign(tolerance, output[last] - final)
-    fraction = (output[last] - bound) / (output[last] - output[last + 1])
-    settled_at = time[last] + fraction * (time[last + 1] - time[last])
-    if settled_at >= span_start:
-        raise SettlingError(f"the output has not settled on the {name} edge, it is outside "
-                            f"{tolerance * 1e3:g} mV in the last {FINAL_SPAN:.0%} of its window")
+    settled_at = last_exit(f"the {name} edge", time, output, final, start, end, span_start, tolerance)
 
     # Slew from 20% to 80% of the output step
     travel = (output[window] - initial) / moved
@@ -155,6 +148,25 @@ def settle_edge(name, time, source, output, start, arrival, end, step, tolerance
         raise SettlingError(f"the {name} edge is too fast for its samples to give a slew rate")
     slew = (SLEW_TO - SLEW_FROM) * abs(moved) / (high - low)
     return Edge(start=t_start, settle=settled_at - t_start, slew=slew)
+
+
+def last_exit(what, time, output, final, start, end, span_start, tolerance):
+    """Instant of the output's last exit from final +- tolerance between samples start and end,
+    interpolated, which must come before span_start."""
+    deviation = output[start:end + 1] - final
+    outside = np.flatnonzero(np.abs(deviation) > tolerance)
+    if outside.size == 0:
+        raise SettlingError(f"the output never leaves the {tolerance * 1e3:g} mV band on {what}")
+    last = start + outside[-1]
+    if last == end:
+        raise SettlingError(f"the output has not settled on {what} by the end of its window")
+    bound = final + np.copysign(tolerance, output[last] - final)
+    fraction = (output[last] - bound) / (output[last] - output[last + 1])
+    settled_at = time[last] + fraction * (time[last + 1] - time[last])
+    if settled_at >= span_start:
+        raise SettlingError(f"the output has not settled on {what}, it is outside {tolerance * 1e3:g} mV "
+                            f"after {span_start * 1e6:.4g} us, where its final value is taken")
+    return settled_at
 
 
 def final_value(time, output, span_start, span):

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gigbuf_amp(vdd, vss, inp, inm, out, ibias, swap);
-    inout vdd, vss, inp, inm, out, ibias, swap;
-    electrical vdd, vss, inp, inm, out, ibias, swap;
+module gigbuf_amp(vdd, vss, inp, inm, out, ibias, swap, en);
+    inout vdd, vss, inp, inm, out, ibias, swap, en;
+    electrical vdd, vss, inp, inm, out, ibias, swap, en;
     electrical dom;
 
     // open-loop gain without load, dominant pole
@@ -27,16 +27,17 @@ module gigbuf_amp(vdd, vss, inp, inm, out, ibias, swap);
     parameter real vos = 0;
     parameter real vos_fixed = 0;
 
-    // supply and bias pin
+    // supply and bias pin, and the switch that shorts the bias pin while off
     parameter real iq = 300e-6 from [0:inf);
     parameter real rbias = 100e3 from (0:inf);
+    parameter real rbias_off = 2e3 from (0:inf);
 
     // scale of the dominant node, large enough that a simulator shunt of 1e-10 S on it does not
     // lower the gain, and corner width of the swing limit
     parameter real cdom = 1e-9 from (0:inf);
     parameter real knee = 0.01 from (0:inf);
 
-    real rdom, gm, mode, error, drive, irise, ifall, target, iout;
+    real rdom, gm, mode, on, error, drive, irise, ifall, target, iout;
 
     // x / (1 + |x|^n)^(1/n), unity slope at 0 and a limit of 1
     analog function real limit;
@@ -64,6 +65,10 @@ module gigbuf_amp(vdd, vss, inp, inm, out, ibias, swap);
 
         // +1 in normal mode, -1 with swap at vdd
         mode = -tanh((V(swap, vss) - V(vdd, vss) / 2) / 0.1);
+
+        // 1 with en at vdd, 0 with en low: output at high impedance and no supply current
+        on = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / 0.1));
+
         error = V(inp, vss) - V(inm, vss) + mode * vos + vos_fixed;
 
         // input stage: its current saturates at the slew current of the edge, and the
@@ -81,10 +86,10 @@ module gigbuf_amp(vdd, vss, inp, inm, out, ibias, swap);
         // output stage: swing limit, then the output resistance
         target = V(dom, vss) - ramp(V(dom, vss) - vout_high, knee) + ramp(vout_low - V(dom, vss), knee);
         iout = (target - V(out, vss)) / rout;
-        I(vdd, out) <+ ramp(iout, 1e-6);
-        I(out, vss) <+ ramp(-iout, 1e-6);
+        I(vdd, out) <+ on * ramp(iout, 1e-6);
+        I(out, vss) <+ on * ramp(-iout, 1e-6);
 
-        I(vdd, vss) <+ iq;
-        I(ibias, vss) <+ V(ibias, vss) / rbias;
+        I(vdd, vss) <+ on * iq;
+        I(ibias, vss) <+ V(ibias, vss) * (on / rbias + (1 - on) / rbias_off);
     end
 endmodule

@@ -1,13 +1,13 @@
 * gigbuf amplifier, feedback open
 
-.subckt gb_amp vdd vss inp inm out ibias swap
+.subckt gb_amp vdd vss inp inm out ibias swap en
 
-xbias vdd vss ibias ptail pcas ncas nsink iabp iabn gb_bias
-xtmctl vdd vss swap sw swb gb_tmctl
+xbias vdd vss ibias ptail pcas ncas nsink iabp iabn off offb gb_bias
+xtmctl vdd vss swap en sw swb off offb gb_tmctl
 xcore vdd vss inp inm sw swb ptail pcas fold_a fold_b dio gp cp gb_core
 xfold vss fold_a fold_b sw swb nsink ncas dion gn cn gb_fold
 xabctl vdd vss dio dion gp gn iabp iabn gb_abctl
-xout vdd vss gp gn cp cn out gb_out
+xout vdd vss gp gn cp cn out off offb gb_out
 
 * estimated wire loads between blocks
 xw1 fold_a vss cparasitic c=40f
@@ -27,5 +27,7 @@ xw14 ncas vss cparasitic c=20f
 xw15 nsink vss cparasitic c=20f
 xw16 iabp vss cparasitic c=20f
 xw17 iabn vss cparasitic c=20f
+xw18 off vss cparasitic c=40f
+xw19 offb vss cparasitic c=40f
 
 .ends gb_amp

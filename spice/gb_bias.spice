@@ -1,6 +1,6 @@
 * gigbuf bias distribution
 
-.subckt gb_bias vdd vss ibias ptail pcas ncas nsink iabp iabn
+.subckt gb_bias vdd vss ibias ptail pcas ncas nsink iabp iabn off offb
 
 * bench current diode
 XMref ibias ibias vss vss sg13_hv_nmos w=24u l=6u ng=3
@@ -31,5 +31,16 @@ XMpcas_t prep pcas vdd vdd sg13_hv_pmos w=8u l=4u ng=1
 * translinear stack currents
 XMiabp iabp nsink vss vss sg13_hv_nmos w=96u l=12u ng=12
 XMiabn iabn ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
+
+* power-down: the bench current goes to vss, and every line to the rail that turns
+* its devices off. The ibias switch drops about 4 mV at 10 uA, far below any threshold.
+* The line pulls are minimum devices, since they only hold a line that nothing drives.
+XMoff_ibias ibias off vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+XMoff_ptail ptail offb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMoff_pcas pcas offb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMoff_iabp iabp offb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMoff_ncas ncas off vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMoff_nsink nsink off vss vss sg13_hv_nmos w=2u l=0.5u ng=1
+XMoff_iabn iabn off vss vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 .ends gb_bias

@@ -248,7 +248,7 @@ def test_fit_on_one_step_predicts_another(truth_fit):
 
 def test_a_failed_reference_run_fails_the_fit(tmp_path):
     bench = load_bench()
-    broken = bench.Amplifier("broken", ".param vdd=3.3\n.subckt gb_amp vdd vss inp inm out ibias swap\n"
+    broken = bench.Amplifier("broken", ".param vdd=3.3\n.subckt gb_amp vdd vss inp inm out ibias swap en\n"
                                        "rout out vss 1k\nbnot inp inm v = undefined_function(1)\n.ends gb_amp")
     with pytest.raises((bench.SpiceError, modelfit.FitError, ValueError)):
         bench.characterise(broken, tmp_path)
@@ -272,11 +272,14 @@ def test_the_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
     assert "model: error" in capsys.readouterr().err
 
 
+KNOWN = modelfit.Parameters(a0=4e4, fp1=90.0, rout=350.0, slew_rise=6e6, slew_fall=4e6, sharp_rise=2.0,
+                            sharp_fall=4.0, vout_high=3.1, vout_low=0.15, vos=0.7e-3, vos_fixed=-0.1e-3,
+                            iq=320e-6, rbias=75e3)
+
+
 def test_the_model_fitted_to_itself_returns_its_parameters(tmp_path):
     bench = load_bench()
-    known = modelfit.Parameters(a0=4e4, fp1=90.0, rout=350.0, slew_rise=6e6, slew_fall=4e6, sharp_rise=2.0,
-                                sharp_fall=4.0, vout_high=3.1, vout_low=0.15, vos=0.7e-3, vos_fixed=-0.1e-3,
-                                iq=320e-6, rbias=75e3)
+    known = KNOWN
     header = ".param vdd=3.3"
     osdi = bench.compile_model(tmp_path)
     _, fitted, _ = bench.characterise(bench.behavioural(header, known, osdi), tmp_path)
@@ -288,3 +291,20 @@ def test_the_model_fitted_to_itself_returns_its_parameters(tmp_path):
     assert fitted.vos == pytest.approx(0.7e-3, rel=0.01)
     assert fitted.vos_fixed == pytest.approx(-0.1e-3, rel=0.02)
     assert fitted.slew_rise > fitted.slew_fall
+
+
+def test_the_model_lets_go_of_out_while_off(tmp_path):
+    """The power-down benches run on the model: with en low it draws no supply and out
+    sees no current, while with en high the same model draws its iq."""
+    bench = load_bench()
+    osdi = bench.compile_model(tmp_path)
+    model = bench.behavioural(".param vdd=3.3", KNOWN, osdi)
+
+    off, _ = model.simulate(ROOT / "bench" / "off.spice", tmp_path)
+    leakage, _ = model.simulate(ROOT / "bench" / "leakage.spice", tmp_path)
+    on, _ = model.simulate(ROOT / "bench" / "model" / "op.spice", tmp_path)
+
+    assert 0 <= off["off_supply_ua"] < 0.01
+    assert off["bench_current_ua"] == pytest.approx(10, rel=1e-3)
+    assert 0 <= leakage["leakage_na"] < 1
+    assert on["ivdd_normal"] == pytest.approx(KNOWN.iq + 10e-6, rel=0.01)

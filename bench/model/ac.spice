@@ -7,9 +7,11 @@ vsrc src 0 1.0
 rsrc src in 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * loop closed at DC, AC drive in series with the inm gate
-xdut vdd vss in inm out ibias swap gb_amp
+xdut vdd vss in inm out ibias swap en gb_amp
 vprobe inm out dc 0 ac 1
 
 rload out load 10k

@@ -8,8 +8,10 @@ vsrc src 0 1.0
 rsrc src in 1k
 vswap swapsrc 0 {swapmode*vdd}
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
-xdut vdd vss in out ibias swap gigbuf
+xdut vdd vss in out ibias swap en gigbuf
 rload out load 10k
 cload out 0 20p
 vload load 0 1.65

@@ -9,8 +9,10 @@ rsrc src inp 1k
 rinm cm inm 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
-xdut vdd vss inp inm out ibias swap gb_amp
+xdut vdd vss inp inm out ibias swap en gb_amp
 rload out load 10k
 cload out 0 20p
 vload load 0 1.65

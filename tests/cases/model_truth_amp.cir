@@ -4,7 +4,7 @@
 * flipping and -0.3 mV fixed. The input stage saturates as tanh, which the model does
 * not use, so the fit must find its own sharpness.
 
-.subckt gb_amp vdd vss inp inm out ibias swap
+.subckt gb_amp vdd vss inp inm out ibias swap en
 bdiff diff 0 v = v(inp, inm) + 1m * (1 - 2 * u(v(swap) - v(vdd) / 2)) - 0.3m
 bgm 0 dom i = v(diff) > 0 ? 5u * tanh(25.13u * v(diff) / 5u) : 8u * tanh(25.13u * v(diff) / 8u)
 cdom dom 0 1p
