@@ -26,7 +26,13 @@ BENCHES = [
     ("gb_out, gb_core, gb_fold", "stability"),
     ("gb_out", "settle"),
     ("gb_tmctl, gb_core, gb_fold", "offset"),
+    ("gb_tmctl, gb_bias, gb_out", "off"),
+    ("gb_tmctl, gb_out", "leakage"),
+    ("gb_tmctl, gb_bias", "wake"),
 ]
+
+# locked corners that a bench also runs at here, outside CI: corner, block, bench
+ALSO = [("ss_cold", "gb_tmctl, gb_bias", "wake")]
 
 
 def simulate(bench, corner, extra=()):
@@ -111,22 +117,23 @@ def main():
              "| ff_hot | ff | 3.0 V | 105 C | typical |",
              "| ss_hot_bcs | ss | 3.0 V | 105 C | best case |",
              "| ff_cold_wcs | ff | 3.6 V | 0 C | worst case |", "",
+             "The wake bench also runs at the locked corner ss_cold, where the buffer wakes slowest.", "",
              "## Rows", "",
              "| Corner | Bench | Blocks | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     errors = []
     missed = 0
-    for corner in CROSSINGS:
-        for blocks, bench in BENCHES:
-            command, result, rows = simulate(bench, corner)
-            print(f"{corner} {bench}: exit {result.returncode}", flush=True)
-            if result.returncode != 0 or not rows:
-                errors.append(f"- `{command}` gave no table (exit {result.returncode}): "
-                              f"{' '.join(result.stderr.split())[-400:]}")
-                continue
-            for row in rows:
-                missed += "missed" in row
-                lines.append(f"| {corner} | {bench} | {blocks} | " + row.strip("|").strip() + " |")
+    cases = [(corner, blocks, bench) for corner in CROSSINGS for blocks, bench in BENCHES] + ALSO
+    for corner, blocks, bench in cases:
+        command, result, rows = simulate(bench, corner)
+        print(f"{corner} {bench}: exit {result.returncode}", flush=True)
+        if result.returncode != 0 or not rows:
+            errors.append(f"- `{command}` gave no table (exit {result.returncode}): "
+                          f"{' '.join(result.stderr.split())[-400:]}")
+            continue
+        for row in rows:
+            missed += "missed" in row
+            lines.append(f"| {corner} | {bench} | {blocks} | " + row.strip("|").strip() + " |")
     lines.append("")
     if errors:
         lines += ["Runs that failed, each a miss:", ""] + errors + [""]
