@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2) and of the plan for the drawn core and the model (R8 to R11) added the rows below them. No limit was eased.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), and of the plan for the enable pin (R12 to R14) added the rows below them. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,18 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - medium
      - The swing limits come from an open-loop DC sweep of gb_amp with the tester load, the input overdriven by up to 100 mV either way around 1.0 V. The fit refuses a sweep whose ends are not flat.
      - Model bench at every corner in CI (vout_high_v and vout_low_v in its log), and ``tests/test_modelfit.py`` on a synthetic clipped transfer, an unclipped one and an inverted one.
+   * - R12
+     - A pin pull-down like the one on ``swap`` (0.5/20 um, gate on vdd) carries 4 to 8 uA while its pin is high. Used for a power-down pin that is high while off, or left on ``swap`` held high while off, it draws 40 to 80 times the 0.1 uA budget, and a figure read from vdd alone never sees it.
+     - high
+     - The pin is ``en``, active high, so its pull-down carries nothing while off. The ``swap`` pull-down is gated by ``offb`` and is off while the buffer is. The off-state figure adds the currents into vdd, ``en`` and ``swap``.
+     - Row off_supply (bench ``off``, every corner): ``swap`` low and high, bench current on and off, 0.2, 1.0 and 1.6 V in. The planted fault ``tests/faults/swap_pull_always_on.patch`` (the ``swap`` pull-down gated by vdd) turns it from met to missed.
+   * - R13
+     - The nsink line holds about 21,900 um2 of thick-oxide gate, estimated at 70 to 100 pF, charged by one 10 uA leg, so a plain restart was expected to take 5 to 9 us.
+     - high
+     - Wake budgeted at 5 us with a row of 10 us. A plain restart was simulated first and wakes in 3.0 to 3.3 us, because below threshold the line carries about 30 pF, so neither a held line nor a boost was added and every line is forced while off.
+     - Row wake (bench ``wake``, every corner), and ``make crossings`` at the four crossings and at ss_cold.
+   * - R14
+     - The benches draw the bench current from vdd so that supply_current counts it. With ``ibias`` shorted to vss while off, those 10 uA still leave vdd and the off-state figure reads about 10 uA.
+     - medium
+     - The off-state benches feed the bench current from a source of its own. The figure counts the buffer's own pins, and the bench current is printed beside it.
+     - Row off_supply with the bench current on and off (``bench_current_ua`` in the off bench's log).

@@ -141,3 +141,23 @@ A limit of the form x / (1 + |x|^n)^(1/n) lets the sharpness n set how abruptly 
 | 2.0 | -4.4% | +5.8% | +3.3% | -9.3% |
 
 At tt, ss_hot and ss_cold the model's falling edge was 9 to 20% slow whatever n was, while the rising edge wanted a different n at each corner, so the two edges needed their own n. The errors on the fitting step had the same sign as those on the settle stimulus and lay within 3 points of them, so we fit the sharpness of each edge on the fitting step, by bisection between 1 and 16, and keep the settle stimulus for the comparison alone. The model then meets model_settling within 0.9% at every corner. The falling edge at tt and ss_cold, and both edges at ss_hot, end at the bound of 16, which is a hard limit. There the transistors leave slewing faster than any such limit does, most likely because the output devices' transconductance rises with the slewing current while the model's rout stays fixed. The fitting step still settles within 1% of the transistors at those corners.
+
+## Power-down
+
+The enable pin `en` turns the buffer on. `gb_tmctl` buffers it into `off` and `offb`. While `en` is low, `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off (ptail, pcas and iabp to vdd, nsink, ncas and iabn to vss), and `gb_out` pulls gp to vdd and gn to vss. Every leg then has a device with no gate drive, so nothing is held elsewhere and no device needs its drain cut. The floating class-AB pair is off as well, because its gates sit on iabp and iabn. `swb` is a NAND of `swap` and `offb`, so the switches rest in the normal mode while off and a floating `swap` pin draws nothing through the gate.
+
+### Keepers that did not hold an open pin
+
+The first cut gave both pins a keeper, a pull-down gated by the pin's own inverter, so that neither drew current in any state. With both pins open and the supply switched on at once (`tran ... uic` on the off bench's netlist at tt, schematic), `en` was lifted through the gate capacitance of its inverter's PMOS, settled at 1.70 V, and the buffer drew 386 uA. A keeper holds a pin low only if the pin starts low. Both pins now have plain weak pull-downs (0.5/20 um, 4 to 8 uA with the pin high), and the one on `swap` is gated by `offb`, so it draws nothing while the buffer is off. The same open-pin run then gives 34 pA from vdd, with `en` at 0 V. With vdd ramped over 10 us instead, `en` peaks at 0.29 V and the buffer stays off. The pull-down on `en` draws its 4 to 8 uA from the pin's driver while the buffer is on, which is not counted in the supply current.
+
+### Off-state current read as the convergence shunt
+
+The first off bench read 57 nA into vdd at tt on the schematic and 164 nA with the extracted core. Every device then drew under 4 nA. The rest was the 1e-10 S shunt that the benches put on every node for convergence, which includes the inner nodes of each device. That is about 170 nodes at vdd on the schematic and 500 with the extracted core, which has a device a finger. The off-state benches now use 1e-12 S, with which the same operating point reads 0.6 nA (1e-14 S gives 28 pA). No off-state operating point needed the heavier shunt.
+
+### Leakage read from a stepped output
+
+A leakage bench that stepped `out` from 0 to 1.65 V and then to vdd in one transient read 53 nA at ss_hot and at ff, 105 C, 3.0 V, against 2.3 nA at the operating point. The Miller capacitors' plates (cp and cn) float while off, so a step of `out` carries them along, cp goes above vdd until its junction clamps it, and its slow recovery flows through the capacitor into `out`. At ff, 105 C, 3.0 V the current was 180 nA 1 us after the step and still 8.7 nA 50 us after it. This is a real current after another driver moves the bus, but it is not leakage. The bench now holds `out` at each level from the operating point on, one run a level, and reads the current after 10 us.
+
+### Wake
+
+The plan expected 70 to 100 pF on the nsink line and a plain restart of 5 to 9 us. The line charged 0.66 V in 2 us from its 10 uA leg, about 30 pF over the swing, because below threshold the sinks' gates see only part of their oxide capacitance. A plain restart wakes in 3.0 to 3.3 us (wake bench, extracted core, the four corners and the crossings), so neither a held line nor a boost was needed. Note that the output does not go straight to its level. At ss_cold it rises from the tester's 1.65 V to 2.34 V while only the NMOS half of the bias is up, falls to 3 mV as the folding sinks come up, and then slews to 1.0 V. A tester must wait for the wake time before it reads.
