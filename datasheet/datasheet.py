@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from datetime import datetime
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -32,6 +34,15 @@ NOISE_POINT_HZ = 10e3
 CONTRIBUTOR = re.compile(r"^contributor n\.xdut\.xamp\.(\S+?)(?:\.n\w+)?: (\S+) nV/rtHz$")
 ROW_LINE = re.compile(r"^row (?P<name>\w+), (?:met|missed)[^:]*: (?P<text>.+)$")
 
+# supply rejection: printed figure suffix, frequency and column heading
+PSRR_POINTS = (("1k", 1e3, "1 kHz"), ("10k", 1e4, "10 kHz"), ("100k", 1e5, "100 kHz"), ("1meg", 1e6, "1 MHz"),
+               ("10meg", 1e7, "10 MHz"), ("100meg", 1e8, "100 MHz"))
+MODES = {0: "normal", 1: "swapped"}
+# printed points against the raw file's curve
+PSRR_AGREEMENT_DB = 0.05
+
+POWER_DOWN_ROWS = ("off_supply", "off_leakage", "wake")
+
 # figures that sign-off benches print beside their rows: bench, log, figure, name, condition, unit
 FURTHER = [
     ("settle", "post.log", "slew_rise_v_per_us", "Slew rate, rising", "0.3 to 1.5 V step, tester load", "V/us"),
@@ -46,7 +57,10 @@ PINS = [
     ("in", "input", "signal, 0.2 to 1.6 V"),
     ("out", "output", "follows `in` and drives 20 pF parallel with 10 kOhm to 1.65 V"),
     ("ibias", "input", "10 uA bias current, sunk by an NMOS diode to vss"),
-    ("swap", "input", "test mode, static 0 or vdd. Left open it is pulled low (normal mode)"),
+    ("swap", "input", "test mode, static 0 or vdd, ignored while `en` is low. Left open it is pulled low "
+                      "(normal mode)"),
+    ("en", "input", "enable, static 0 or vdd. Low powers the buffer down and leaves `out` at high impedance. "
+                    "Left open it is pulled low (off)"),
 ]
 
 
@@ -89,16 +103,9 @@ def written(path):
 
 # sign-off runs
 
-def limits_of(config):
-    include = records.read_toml(ROOT / config, "configuration").get("include")
-    if not include:
-        raise InputError(f"configuration {config} includes no limits file")
-    return records.read_limits(ROOT / include)
-
-
 def signoff_source(config, label):
     """The rows of the last `signoff run` of a configuration, checked across report, table and values."""
-    corners, rows = limits_of(config)
+    corners, rows = records.read_configuration(ROOT, config)
     names = [corner["name"] for corner in corners]
     folder = ROOT / "build/signoff" / Path(config).stem
     values = records.read_values(folder / "spec/values.csv")
@@ -211,7 +218,7 @@ def table_line(summary, source, corner_names):
     netlist = "extracted core and model" if row.bench == "model" else source.run.netlist
     cells = [f"{row.about} (`{row.name}`)", condition(summary, source, corner_names), number(summary.least.value),
              number(summary.typical.value), number(summary.greatest.value), row.unit or "ratio",
-             limit_text(row), status, netlist, source.run.label]
+             limit_text(row) + (" (own)" if row.own else ""), status, netlist, source.run.label]
     return "| " + " | ".join(cells) + " |"
 
 
@@ -241,7 +248,8 @@ def missed_rows(sources):
         figures_text = " and ".join(f"{number(summary.worst.value)} {row.unit} at {summary.worst.where} "
                                     f"({netlist})" for summary, netlist in cases)
         kind = "The stretch row" if row.stretch else "The row"
-        sentences.append(f"{kind} `{name}` is missed with {figures_text}, against the specification's "
+        owner = "the project's own" if row.own else "the specification's"
+        sentences.append(f"{kind} `{name}` is missed with {figures_text}, against {owner} "
                          f"{limit_text(row)} {row.unit}." + (" A stretch row gates nothing." if row.stretch else ""))
     return sentences or ["Every row is met."]
 
@@ -274,6 +282,58 @@ def noise_contributors(folder, corner, count=4):
     return found[:count]
 
 
+def supply_rejection(folder, corner_names):
+    """PSRR in dB at the table's points by (corner, mode), checked against the raw curves, and the curves."""
+    points, traces = {}, {}
+    for corner in corner_names:
+        run = folder / "spec/psrr" / corner
+        log = run / "run.log"
+        try:
+            printed = figures(records.read_text(log, "supply rejection log"))
+        except FigureError as error:
+            raise InputError(f"{log}: {error}") from None
+        for mode in MODES:
+            raw = run / f"psrr_m{mode}.raw"
+            waves = plots.read(raw, ["psrr"])
+            if "frequency" not in waves:
+                raise InputError(f"{raw}: not an AC sweep")
+            frequency, rejection = waves["frequency"].real, waves["psrr"].real
+            if np.any(np.diff(frequency) <= 0):
+                raise InputError(f"{raw}: the frequency does not rise from point to point")
+            values = {}
+            for suffix, hertz, _ in PSRR_POINTS:
+                name = f"psrr_{suffix}_m{mode}"
+                if name not in printed:
+                    raise InputError(f"{log} prints no {name}")
+                if not frequency[0] * (1 - 1e-9) <= hertz <= frequency[-1] * (1 + 1e-9):
+                    raise InputError(f"{raw} runs from {frequency[0]:g} to {frequency[-1]:g} Hz, not through "
+                                     f"{hertz:g} Hz")
+                curve = np.interp(np.log10(hertz), np.log10(frequency), rejection)
+                if abs(curve - printed[name]) > PSRR_AGREEMENT_DB:
+                    raise InputError(f"{raw} gives {curve:.3f} dB at {hertz:g} Hz, {log} prints "
+                                     f"{name} = {printed[name]:.3f}")
+                values[hertz] = printed[name]
+            points[corner, mode] = values
+            traces[corner, mode] = (frequency, rejection)
+    return points, traces
+
+
+def rejection_table(points, corner_names):
+    lines = ["| Corner | Mode | " + " | ".join(label for _, _, label in PSRR_POINTS) + " |",
+             "|---|---|" + "---|" * len(PSRR_POINTS)]
+    for corner in corner_names:
+        for mode, name in MODES.items():
+            values = points[corner, mode]
+            lines.append(f"| {corner} | {name} | " + " | ".join(f"{values[hertz]:.1f}" for _, hertz, _ in PSRR_POINTS)
+                         + " |")
+    return lines
+
+
+def least_rejection(points, hertz):
+    (corner, mode), values = min(points.items(), key=lambda item: item[1][hertz])
+    return f"{values[hertz]:.1f} dB ({corner}, {MODES[mode]} mode)"
+
+
 def summary_of(source, name):
     for summary in source.summaries:
         if summary.row.name == name:
@@ -283,7 +343,7 @@ def summary_of(source, name):
 
 # curves
 
-def curves(buffer, sweep, offset, corner_names, out):
+def curves(buffer, sweep, offset, rejection, corner_names, out):
     spec = buffer.folder / "spec"
     command = f"`{buffer.run.command}`"
     netlist = buffer.run.netlist
@@ -326,6 +386,12 @@ def curves(buffer, sweep, offset, corner_names, out):
                       "Offset histogram", f"Input offset of every mismatch sample at 1.0 V in, on the schematic "
                       f"from `{offset.run.command}` and with the {netlist} from {command}. Both take the same seeds.")
 
+    run = rejection["run"]
+    made["psrr"] = (plots.supply_rejection(rejection["traces"], out / "datasheet_psrr.png",
+                                           f"PSRR from vdd, 1.0 V in, {run.netlist}, signoff sim {OWN_CONFIG} psrr"),
+                    "Supply rejection", f"PSRR from vdd to `out` at every corner, normal mode solid and swapped mode "
+                    f"dashed, with the {run.netlist} and the other five blocks as schematics, from `{run.command}`.")
+
     model = spec / "model" / slowest
     made["model"] = (plots.model_against_transistors(model / "transistors/settle.raw", model / "model/settle.raw",
                                                      out / "datasheet_model.png",
@@ -357,8 +423,9 @@ def introduction(buffer, core, corners):
         "gigbuf is a unity-gain class-AB buffer that brings an analog node of a processor die out to the analog "
         "test bus, where a production tester reads it through a pad. It follows inputs from 0.2 to 1.6 V into "
         f"20 pF parallel with 10 kOhm to 1.65 V, from one supply of {supply} and at {temperature}. It is built "
-        "from IHP SG13G2 sg13_hv MOS devices alone and has no trim and no logic. A static test mode lets the "
-        "tester read the buffer's offset free of the tester's own offset.",
+        "from IHP SG13G2 sg13_hv MOS devices alone and has no trim. A static test mode lets the tester read the "
+        "buffer's offset free of the tester's own offset. The enable pin `en` powers the buffer down and leaves "
+        "`out` at high impedance, so that other drivers can share the test bus.",
         "",
         "A PMOS-input folded cascode, with cascoded NMOS folding sinks and a cascoded PMOS load mirror, drives a "
         "common-source class-AB output stage. A Monticelli floating class-AB control sets the output stage's "
@@ -379,7 +446,8 @@ def introduction(buffer, core, corners):
         "| Input | 0.2 to 1.6 V |",
         "| Load on out | 20 pF parallel with 10 kOhm to 1.65 V |",
         "| Bias current into ibias | 10 uA |",
-        "| Source resistance in the benches | 1 kOhm |",
+        "| Enable (en) | vdd to operate, 0 or open to power down |",
+        "| Source resistance in the benches | 1 kOhm, also on `swap` and `en` |",
         "",
         "Every row is judged at these corners:",
         "",
@@ -407,7 +475,8 @@ def characteristics_section(context):
         "mean minus and the mean plus three sigma of the mismatch samples at each corner as its two values there. "
         "The specification states the offset, the test-mode readback and the noise on schematic transistors, so "
         "these rows are given on the schematic and with the extracted core. Every other row is given as sign-off "
-        "ran it, with the extracted core.",
+        "ran it, with the extracted core. A limit marked (own) is the project's own, set in the buffer's sign-off "
+        "configuration for a figure that the specification does not state.",
         "",
     ]
     lines += characteristics(buffer, schematic, core, corner_names)
@@ -428,7 +497,8 @@ def characteristics_section(context):
     model_run = context["model"][0]
     testmode, crossings = context["testmode"], context["crossings"]
     lines += ["", "### Runs", "", "| Run | Command | Netlist | Notes |", "|---|---|---|---|"]
-    for run in (buffer.run, core.run, *(source.run for source in schematic), context["sweep"].run, model_run):
+    for run in (buffer.run, core.run, *(source.run for source in schematic), context["sweep"].run,
+                context["rejection"]["run"], model_run):
         lines.append(f"| {run.label} | `{run.command}` | {run.netlist} | {run.note} |")
     lines.append(f"| tester readout | `{testmode['commands'][-1]}` | schematic | Test-mode readback record |")
     lines.append(f"| range crossings | `{crossings['commands'][1]}` | extracted core, headroom on the schematic "
@@ -441,6 +511,70 @@ def characteristics_section(context):
         "",
     ]
     return lines
+
+
+def rejection_section(context):
+    rejection, corner_names = context["rejection"], context["corner_names"]
+    run, points = rejection["run"], rejection["points"]
+    lowest, highest = PSRR_POINTS[0][1], PSRR_POINTS[-1][1]
+    lines = [
+        "## Supply rejection",
+        "",
+        "The supply rejection (PSRR) is the ratio of a small signal on vdd to what it leaves on `out`, with `in` "
+        "held at 1.0 V through 1 kOhm and the tester load on `out`. It comes from an AC sweep from 1 kHz to "
+        f"200 MHz in both modes at every corner, with the {run.netlist} and the other five blocks as schematics "
+        f"(`{run.command}`). The specification sets no limit on it. In dB:",
+        "",
+    ]
+    lines += rejection_table(points, corner_names)
+    apart = max(abs(points[corner, 1][hertz] - points[corner, 0][hertz])
+                for corner in corner_names for _, hertz, _ in PSRR_POINTS)
+    lines += [
+        "",
+        f"The least PSRR is {least_rejection(points, lowest)} at {PSRR_POINTS[0][2]} and "
+        f"{least_rejection(points, highest)} at {PSRR_POINTS[-1][2]}. The two modes differ by at most "
+        f"{apart:.2f} dB at the points of the table.",
+        "",
+    ]
+    return lines + image(context["made"], "psrr")
+
+
+def power_down_section(context):
+    buffer, corner_names = context["buffer"], context["corner_names"]
+    summaries = [summary_of(buffer, name) for name in POWER_DOWN_ROWS]
+    wake = summaries[-1]
+    lines = [
+        "## Power-down",
+        "",
+        "With `en` low the buffer is powered down. Every bias line is pulled to the rail that turns its devices "
+        "off, the bench current into `ibias` is shunted to vss inside the buffer, and both output devices are "
+        "held off, so `out` is at high impedance and another driver can use the test bus. The bench current "
+        "may stay on while the buffer is off. It then flows to vss, and it is not counted in the supply current "
+        "below. An open `en` pin is pulled low, so a buffer that nobody enables stays off. While `en` is low the "
+        "test-mode switches rest in the normal mode whatever `swap` does. The `swap` pull-down is turned off "
+        "then, so `swap` held high draws nothing (it is counted below), and an open `swap` pin may float.",
+        "",
+        "When `en` rises, the bias lines restart from their rails and `out` returns to the input. The wake time "
+        "runs from the start of the `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final "
+        f"value, with 1.0 V in and the tester load. It is longest at {wake.worst.where}, "
+        f"{number(wake.worst.value, 3)} us.",
+        "",
+        "Each value below is the worst at its corner, from "
+        f"`{buffer.run.command}` with the {buffer.run.netlist}. These limits are the project's own, since the "
+        "specification does not state the power-down.",
+        "",
+        "| Parameter | " + " | ".join(corner_names) + " | Unit | Limit | Status |",
+        "|---|" + "---|" * (len(corner_names) + 3),
+    ]
+    for summary in summaries:
+        row = summary.row
+        worst = []
+        for corner in corner_names:
+            here = [value for value in summary.values if records.corner_of(value.where, corner_names) == corner]
+            worst.append(number(records.nearest_limit(here, row).value, 3) if here else "-")
+        lines.append(f"| {row.about} (`{row.name}`) | " + " | ".join(worst) +
+                     f" | {row.unit} | {limit_text(row)} | {buffer.statuses[row.name]} |")
+    return lines + [""]
 
 
 def model_section(context):
@@ -485,7 +619,8 @@ def testmode_section(testmode):
         "at vdd, transmission gates exchange the two pair gates, NMOS switches move the two folding nodes to the "
         "other cascode, and PMOS switches move the two mirror devices to the other cascode. Each pair device, sink "
         "and mirror device then takes its twin's place and its share of the offset changes sign, while the loop "
-        "keeps its polarity and its compensation.",
+        "keeps its polarity and its compensation. While `en` is low the switches stay in the normal mode, "
+        "whatever `swap` does.",
         "",
         "The tester reads `out` in both modes at the same input and takes half the difference as the offset, which "
         "cancels the tester's own offset. What the test mode does not exchange (cascodes, conducting switches, "
@@ -574,17 +709,22 @@ def core_section(core, report):
     ]
 
 
-def not_covered(buffer):
-    lines = [
-        "## Not covered",
-        "",
+def not_covered(buffer, crossings):
+    text = (
         "The test-mode readout was run on the schematic only, where the specification states it. The settling "
         "between levels comes from the model, at the five levels listed, and is only as close to the transistors "
         "as the model row shows. The sign-off noise bench gives one point at 10 kHz, so the spectrum comes from "
         "the datasheet's own sweep. Corners beyond the four locked ones were run only for the Range crossings "
-        "record.",
-        "",
-    ]
+        "record. The supply rejection has no row and was run at 1.0 V in only, with the extracted core. The "
+        "power-down rows hold the project's own limits, as the specification does not state the power-down.")
+    benches = [summary_of(buffer, name).row.bench for name in POWER_DOWN_ROWS]
+    absent = [f"`{bench}`" for bench in benches if bench not in crossings["benches"]]
+    if absent:
+        names = " and ".join([", ".join(absent[:-1]), absent[-1]] if len(absent) > 1 else absent)
+        text += (f" The Range crossings record does not run the {names} bench"
+                 f"{'es' if len(absent) > 1 else ''}, so {'those rows are' if len(absent) > 1 else 'its row is'} "
+                 "given at the locked corners only.")
+    lines = ["## Not covered", "", text, ""]
     if buffer.stale:
         lines += [f"These inputs of the buffer's sign-off run have changed since it ran, so its rows may be out of "
                   f"date: {', '.join(buffer.stale)}.", ""]
@@ -594,14 +734,16 @@ def not_covered(buffer):
 def document(context):
     lines = introduction(context["buffer"], context["core"], context["corners"])
     lines += characteristics_section(context)
+    lines += rejection_section(context)
     lines += model_section(context)
     lines += ["## Curves", ""]
     for key in ("step", "loopgain", "noise", "offset", "model"):
         lines += image(context["made"], key)
+    lines += power_down_section(context)
     lines += testmode_section(context["testmode"])
     lines += core_section(context["core"], context["core_report"])
     lines += crossings_section(context["crossings"])
-    lines += not_covered(context["buffer"])
+    lines += not_covered(context["buffer"], context["crossings"])
     return "\n".join(lines)
 
 
@@ -627,13 +769,17 @@ def main():
         sweep_run, sweep_folder, _ = simulate("noise_sweep", corner_names, False, "noise sweep")
         check_sweep(sweep_folder, buffer, corner_names)
         sweep = Source(run=sweep_run, folder=sweep_folder, summaries=[], statuses={})
+        rejection_run, rejection_folder, _ = simulate("psrr", corner_names, False, "supply rejection")
+        points, traces = supply_rejection(rejection_folder, corner_names)
+        rejection = {"run": rejection_run, "points": points, "traces": traces}
         model = model_levels(corners, ROOT / "build/datasheet/model")
 
         arguments.out.mkdir(parents=True, exist_ok=True)
-        made = curves(buffer, sweep, schematic[0], corner_names, arguments.out)
+        made = curves(buffer, sweep, schematic[0], rejection, corner_names, arguments.out)
         text = document({"buffer": buffer, "core": core, "schematic": schematic, "sweep": sweep,
-                         "corners": corners, "corner_names": corner_names, "testmode": testmode,
-                         "crossings": crossings, "model": model, "made": made, "core_report": core_report})
+                         "rejection": rejection, "corners": corners, "corner_names": corner_names,
+                         "testmode": testmode, "crossings": crossings, "model": model, "made": made,
+                         "core_report": core_report})
     except InputError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

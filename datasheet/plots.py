@@ -178,3 +178,19 @@ def model_against_transistors(transistors, model, path, title):
     axes[1, 0].set_ylabel("model - transistors (mV)")
     figure.suptitle(title, fontsize=9)
     return save(figure, path)
+
+
+def supply_rejection(traces, path, title):
+    """traces: {(corner, mode): (frequency, PSRR in dB)}, mode 0 normal and 1 swapped."""
+    figure, axis = plt.subplots(figsize=(6.5, 3.4))
+    colors = {}
+    for (corner, mode), (frequency, rejection) in traces.items():
+        color = colors.setdefault(corner, f"C{len(colors)}")
+        axis.semilogx(frequency, rejection, color=color, linestyle="--" if mode else "-",
+                      label=f"{corner}, {'swapped' if mode else 'normal'}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR from vdd (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
+    figure.suptitle(title, fontsize=9)
+    return save(figure, path)

@@ -37,6 +37,7 @@ class Row:
     samples: int
     statistic: str
     stretch: bool
+    own: bool = False
 
     @property
     def bench(self):
@@ -121,6 +122,39 @@ def read_limits(path):
     specs = limits.get("spec")
     if not corners or not specs:
         raise InputError(f"limits file {path} has no [[corner]] or no [[spec]]")
+    return corners, rows_of(specs, corners, path)
+
+
+def read_configuration(root, config):
+    """Corners and rows of a configuration and of the files it includes, the limits file's rows first.
+
+    The innermost file holds the specification's limits. Rows written in the files that
+    include it are the project's own.
+    """
+    root = Path(root)
+    files = []
+    name = config
+    while name:
+        if name in (known for known, _ in files):
+            raise InputError(f"configuration {config} includes {name} twice")
+        settings = read_toml(root / name, "configuration")
+        files.insert(0, (name, settings))
+        name = settings.get("include")
+    if len(files) < 2:
+        raise InputError(f"configuration {config} includes no limits file")
+    corners = [corner for _, settings in files for corner in settings.get("corner", [])]
+    if not corners or not files[0][1].get("spec"):
+        raise InputError(f"limits file {root / files[0][0]} has no [[corner]] or no [[spec]]")
+    rows = []
+    for index, (name, settings) in enumerate(files):
+        rows += rows_of(settings.get("spec", []), corners, root / name, own=index > 0)
+    repeated = sorted({row.name for row in rows if [other.name for other in rows].count(row.name) > 1})
+    if repeated:
+        raise InputError(f"configuration {config} and its includes give rows {', '.join(repeated)} twice")
+    return corners, rows
+
+
+def rows_of(specs, corners, path, own=False):
     names = [corner["name"] for corner in corners]
     if TYPICAL not in names:
         raise InputError(f"limits file {path} has no corner named {TYPICAL}")
@@ -131,7 +165,7 @@ def read_limits(path):
                       minimum=spec.get("min"), maximum=spec.get("max"),
                       corners=tuple(spec.get("corners", names)), at=dict(spec.get("at", {})),
                       samples=int(spec.get("samples", 0)), statistic=spec.get("statistic", ""),
-                      stretch=bool(spec.get("stretch", False)))
+                      stretch=bool(spec.get("stretch", False)), own=own)
         except KeyError as error:
             raise InputError(f"limits file {path}: a [[spec]] has no {error.args[0]}") from None
         if row.minimum is None and row.maximum is None:
@@ -140,7 +174,7 @@ def read_limits(path):
         if unknown:
             raise InputError(f"limits file {path}: row {row.name} names unknown corners {unknown}")
         rows.append(row)
-    return corners, rows
+    return rows
 
 
 def drawn_cells(root, config):

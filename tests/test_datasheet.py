@@ -1,13 +1,17 @@
 import json
+import math
+import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from datasheet import model_settle, records
+from datasheet import datasheet, model_settle, plots, records
 from datasheet.records import InputError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 LIMITS = CASES / "datasheet_limits.toml"
 VALUES = CASES / "datasheet_values.csv"
@@ -243,6 +247,37 @@ def test_layout_in_an_included_configuration_labels_the_extracted_core(tmp_path)
         records.netlist_label(tmp_path, "own.toml", run)
 
 
+def test_own_rows_follow_the_limits_and_are_marked(tmp_path):
+    shutil.copy(LIMITS, tmp_path / "limits.toml")
+    own = (CASES / "datasheet_power_down.toml").read_text().replace("tests/cases/datasheet_limits.toml", "limits.toml")
+    (tmp_path / "buffer.toml").write_text(own)
+    (tmp_path / "datasheet.toml").write_text('include = "buffer.toml"\n')
+
+    corners, found = records.read_configuration(tmp_path, "buffer.toml")
+
+    assert [corner["name"] for corner in corners] == CORNERS
+    assert [(row.name, row.own) for row in found] == [
+        ("dc_gain", False), ("settling", False), ("offset_3sigma", False), ("noise_10k", False),
+        ("off_supply", True), ("off_leakage", True), ("wake", True)]
+    assert records.read_configuration(tmp_path, "datasheet.toml") == (corners, found)
+
+
+def test_own_row_repeating_a_locked_one_fails(tmp_path):
+    shutil.copy(LIMITS, tmp_path / "limits.toml")
+    (tmp_path / "buffer.toml").write_text('include = "limits.toml"\n\n[[spec]]\nname = "settling"\n'
+                                          'about = "Step"\nfigure = "settle.settle_us"\nmax = 2.0\nunit = "us"\n')
+
+    with pytest.raises(InputError, match="give rows settling twice"):
+        records.read_configuration(tmp_path, "buffer.toml")
+
+
+def test_configuration_without_limits_fails(tmp_path):
+    (tmp_path / "buffer.toml").write_text('[[bench]]\nname = "off"\ndeck = "bench/off.spice"\n')
+
+    with pytest.raises(InputError, match="includes no limits file"):
+        records.read_configuration(tmp_path, "buffer.toml")
+
+
 # model decks
 def test_model_deck_moves_the_source_and_loads_the_model():
     template = "title\n.include $ROOT/x.spice\nvsrc src 0 pwl(0 0.3 0.5u 0.3)\n.control\ntran 1n 5u\n.endc\n"
@@ -280,8 +315,6 @@ def test_model_parameters_missing_one_fail(tmp_path):
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     """A project tree with both sign-off runs from the case files and nothing else."""
-    from datasheet import datasheet
-
     (tmp_path / "signoff").mkdir()
     shutil.copy(LIMITS, tmp_path / "signoff/limits.toml")
     for name in ("gigbuf", "gb_core"):
@@ -303,11 +336,171 @@ def project(tmp_path, monkeypatch):
     ("doc/testmode.md", "tester readout record .*doc/testmode.md is missing"),
 ])
 def test_generator_names_a_missing_input(project, capsys, missing, message):
-    root, datasheet = project
+    root, generator = project
     path = root / missing
     if path.exists():
         path.unlink()
 
-    assert datasheet.main() == 1
+    assert generator.main() == 1
     assert re.search(message, capsys.readouterr().err)
     assert not (root / "doc/datasheet.md").exists()
+
+
+# power-down rows
+def power_down_source(names=("off_supply", "off_leakage", "wake")):
+    _, found = records.read_configuration(ROOT, "tests/cases/datasheet_power_down.toml")
+    values = records.read_values(CASES / "datasheet_power_down.csv")
+    mine = [records.summarise(row, values, CORNERS) for row in found if row.name in names]
+    run = datasheet.Run(label="sign-off", command="signoff run signoff/buffer.toml", netlist="extracted core", note="")
+    statuses = {summary.row.name: "met" for summary in mine}
+    return datasheet.Source(run=run, folder=CASES, summaries=mine, statuses=statuses)
+
+
+def test_power_down_table():
+    source = power_down_source()
+
+    lines = datasheet.power_down_section({"buffer": source, "corner_names": CORNERS})
+
+    start = lines.index("| Parameter | tt | ss | ss_hot | Unit | Limit | Status |")
+    assert lines[start + 2:start + 5] == [
+        "| Powered down, supply current (`off_supply`) | 0.012 | 0.0081 | 0.31 | uA | at most 1 | met |",
+        "| Powered down, current into out (`off_leakage`) | 0.9 | 0.52 | 12.5 | nA | at most 100 | met |",
+        "| Wake from en rising (`wake`) | 4.2 | 6.81 | 5.5 | us | at most 10 | met |",
+    ]
+    assert any("It is longest at ss, 6.81 us." in line for line in lines)
+    assert any("`signoff run signoff/buffer.toml` with the extracted core" in line for line in lines)
+
+
+def test_own_limit_is_marked_in_the_characteristics():
+    source = power_down_source()
+    wake = source.summaries[-1]
+
+    cells = datasheet.table_line(wake, source, CORNERS).strip("| ").split(" | ")
+
+    assert cells[0] == "Wake from en rising (`wake`)"
+    assert cells[6:9] == ["at most 10 (own)", "met", "extracted core"]
+
+
+def test_power_down_without_the_wake_row_fails():
+    source = power_down_source(names=("off_supply", "off_leakage"))
+
+    with pytest.raises(InputError, match="has no row wake"):
+        datasheet.power_down_section({"buffer": source, "corner_names": CORNERS})
+
+
+# supply rejection
+@pytest.fixture(scope="module")
+def psrr_case(tmp_path_factory):
+    """The divider deck run once, as signoff sim leaves a run: raw files and run.log."""
+    run = tmp_path_factory.mktemp("psrr")
+    result = subprocess.run(["ngspice", "-b", str(CASES / "datasheet_psrr.cir")], cwd=run,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    (run / "run.log").write_text(result.stdout)
+    return run
+
+
+@pytest.fixture
+def psrr_run(psrr_case, tmp_path):
+    """A psrr run folder with the case at two corners."""
+    folder = tmp_path / "datasheet.sim.psrr"
+    for corner in ("tt", "ss"):
+        shutil.copytree(psrr_case, folder / "spec/psrr" / corner)
+    return folder
+
+
+def divider_psrr(hertz, load):
+    case = {}
+    for line in (CASES / "datasheet_psrr.cir").read_text().splitlines():
+        if line.startswith(".param"):
+            case.update((name, float(value)) for name, value in re.findall(r"(\w+)=(\S+)", line))
+    top = case["r1"] / (1 + 2j * math.pi * hertz * case["r1"] * case["c1"])
+    return 20 * math.log10(abs(1 + top / case[load]))
+
+
+def test_supply_rejection_of_a_known_divider(psrr_run, tmp_path):
+    points, traces = datasheet.supply_rejection(psrr_run, ["tt", "ss"])
+
+    assert datasheet.rejection_table(points, ["tt", "ss"]) == [
+        "| Corner | Mode | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |",
+        "|---|---|---|---|---|---|---|---|",
+        "| tt | normal | 60.0 | 60.0 | 57.0 | 40.0 | 20.0 | 3.0 |",
+        "| tt | swapped | 38.5 | 38.5 | 35.5 | 18.5 | 2.3 | 0.0 |",
+        "| ss | normal | 60.0 | 60.0 | 57.0 | 40.0 | 20.0 | 3.0 |",
+        "| ss | swapped | 38.5 | 38.5 | 35.5 | 18.5 | 2.3 | 0.0 |",
+    ]
+    for mode, load in ((0, "r2_normal"), (1, "r2_swapped")):
+        for _, hertz, _ in datasheet.PSRR_POINTS:
+            assert points["tt", mode][hertz] == pytest.approx(divider_psrr(hertz, load), abs=0.01)
+    assert datasheet.least_rejection(points, 1e3) == "38.5 dB (tt, swapped mode)"
+
+    frequency, rejection = traces["ss", 0]
+    assert (frequency[0], frequency[-1]) == pytest.approx((1e3, 200e6))
+    picture = plots.supply_rejection(traces, tmp_path / "psrr.png", "divider")
+    assert picture.read_bytes().startswith(b"\x89PNG")
+
+
+def drop_line(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(line for line in lines if not line.startswith(start)))
+
+
+def shift_printed(path, name, decibels):
+    text = path.read_text()
+    value = re.search(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)[1]
+    path.write_text(text.replace(value, f"{float(value) + decibels:e}", 1))
+
+
+def truncate(path):
+    content = path.read_bytes()
+    path.write_bytes(content[:len(content) // 2])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda run: (run / "ss/run.log").unlink(), "supply rejection log .*ss/run.log is missing"),
+    (lambda run: (run / "tt/psrr_m1.raw").unlink(), "tt/psrr_m1.raw: no such file"),
+    (lambda run: truncate(run / "tt/psrr_m0.raw"), "psrr_m0.raw: truncated"),
+    (lambda run: drop_line(run / "ss/run.log", "psrr_10meg_m1"), "prints no psrr_10meg_m1"),
+    (lambda run: shift_printed(run / "tt/run.log", "psrr_1meg_m0", 1.0), "prints psrr_1meg_m0 = 40.958"),
+    (lambda run: (run / "ss/run.log").write_text("psrr_1k_m0 = nan\n"), "no finite number"),
+], ids=["no log", "no raw file", "truncated raw file", "point not printed", "printed at odds with the curve",
+        "garbled log"])
+def test_damaged_supply_rejection_run_fails(psrr_run, damage, message):
+    damage(psrr_run / "spec/psrr")
+
+    with pytest.raises(InputError, match=message):
+        datasheet.supply_rejection(psrr_run, ["tt", "ss"])
+
+
+def test_supply_rejection_at_a_corner_not_run_fails(psrr_run):
+    with pytest.raises(InputError, match="ss_hot/run.log is missing"):
+        datasheet.supply_rejection(psrr_run, ["tt", "ss", "ss_hot"])
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'signoff: no bench psrr' >&2; exit 2", "exited with 2: signoff: no bench psrr"),
+    ("exit 0", "exited with 0"),
+], ids=["failed", "left no run"])
+def test_failed_psrr_simulation_fails(tmp_path, monkeypatch, script, message):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "signoff").write_text(f"#!/bin/sh\n{script}\n")
+    (bin_folder / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+
+    with pytest.raises(InputError, match=message):
+        datasheet.simulate("psrr", ["tt"], False, "supply rejection")
+
+
+@pytest.mark.parametrize("benches, sentence", [
+    (["off", "leakage", "wake", "settle"], None),
+    (["settle"], "does not run the `off`, `leakage` and `wake` benches, so those rows"),
+    (["settle", "wake"], "does not run the `off` and `leakage` benches, so those rows are given at the locked corners"),
+    (["off", "leakage"], "does not run the `wake` bench, so its row is given at the locked corners"),
+])
+def test_power_down_benches_missing_from_the_crossings_are_named(benches, sentence):
+    lines = datasheet.not_covered(power_down_source(), {"benches": benches})
+
+    assert ("does not run" in lines[2]) == (sentence is not None)
+    assert sentence is None or sentence in lines[2]
