@@ -30,10 +30,17 @@ A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS 
 | out | output | follows in, drives 20 pF parallel with 10 kOhm |
 | ibias | input | 10 uA bench current, sunk by an NMOS diode to vss |
 | swap | input | test mode, static 0 or vdd. An open pin is pulled low (normal mode) |
+| en | input | enable, static 0 or vdd. An open pin is pulled low (off) |
 
 ## Test mode
 
 With `swap` low the signal input drives the pair device whose drain feeds the output branch. With `swap` high the gate transmission gates exchange the two pair gates, NMOS switches move the two folding nodes to the other cascode, and PMOS switches move the two mirror devices to the other cascode. Each pair device, sink and mirror device then plays its twin's part and its offset changes sign, while the loop keeps its polarity and its compensation. The tester reads `out` in both modes at the same input and takes half the difference as the offset. What does not change sign (cascodes, conducting switches, class-AB control, output stage, bias) is the readback error, held under 0.5 mV in every sample.
+
+## Power-down
+
+A test bus is shared, so a buffer that is not selected must let go of the pad. With `en` low the buffer is off: `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off, `gb_out` pulls both output gates off, and `out` is at high impedance. The pin has a weak pull-down (4 to 8 uA while the pin is high), so an open pin means off. The `swap` pull-down is turned off with the buffer, so `swap` may be held high while off without drawing current, and the swap switches rest in the normal mode. The bench current keeps flowing into `ibias` while off and goes to vss through the short, so the die's bias spends its 10 uA whether the buffer is on or off.
+
+When `en` rises, the bias lines come up from the bench current alone, and the output settles within 1 mV after the wake time given below. On the way the output travels well beyond its final level, so the tester must wait for the wake time before it reads.
 
 ## Results
 
