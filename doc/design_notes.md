@@ -81,7 +81,7 @@ We made one attempt. The sinks went from 384/6 um to 768/12 um, the same W/L and
 | of which each sink | 17.7 nV/rtHz | 13.8 nV/rtHz |
 | Offset 3-sigma, 30 samples | 2.47 mV | 2.13 mV |
 
-The change was kept, since both figures improved and every row and headroom target still held. The offset stretch row is met and the noise stretch row is still missed. The sinks' thermal noise alone would give about 12.2 nV/rtHz each at their present gm, and the row needs about 12.3 or less from each with the pair and mirror as they are. Less sink gm means a higher Vdsat, which costs headroom that the stack under gn does not have at ff, 105 C. By hand, source degeneration with rppd fares no better, because the 30 mV left would allow about 400 Ohm and that lowers a sink's noise by about a tenth. It was not simulated.
+The change was kept, since both figures improved and every row and headroom target still held. The offset stretch row is met and the noise stretch row is still missed. The sinks' thermal noise alone would give about 12.2 nV/rtHz each at their present gm, and the row needs about 12.3 or less from each with the pair and mirror as they are. Less sink gm means a higher Vdsat, which costs headroom that the stack under gn does not have at ff, 105 C. By hand, source degeneration with rppd fares no better, because the 30 mV left would allow about 400 Ohm and that lowers a sink's noise by about a tenth. It was not simulated then, and the simulation that followed agrees (note after next).
 
 Worst figure of each row over tt, ss_hot, ss_cold and ff_cold with both changes (`signoff sim signoff/gigbuf.toml BENCH --corner C --schematic`):
 
@@ -100,6 +100,18 @@ Worst figure of each row over tt, ss_hot, ss_cold and ff_cold with both changes 
 | noise_10k (stretch) | 30 nV/rtHz | 31.3 nV/rtHz, missed | ss_hot |
 
 The summed cascode gm in the output branch is 4.25 to 4.4 times that of one pair device at every corner. The rising edge slews at 4.98 V/us at ss_hot, as it did before both changes, against a budget of 5 V/us.
+
+The sinks were later shortened to 640/10 um at the same W/L, to cut the gate charge on nsink for the wake from power-down. The margins in the table above move by 2 mV or less, the offset 3-sigma at ss_hot reads 2.19 mV and the noise 31.8 nV/rtHz. The record "Input noise at 10 kHz: three attempts" (section "Size of the sinks") gives the figures.
+
+## Degenerated sinks out of replica headroom
+
+Source degeneration of the sinks with rppd (eight 2.4 kOhm units in parallel under each 1536/12 um sink, so 300 Ohm, and one unit under each leg on nsink) brought the noise at ss_hot only to 30.8 nV/rtHz, and it took the headroom of the sink replica in gb_bias. The cascode above the replica (XMsink_c) fell from 127 mV to 90 mV at ff, 105 C (headroom deck, schematic).
+
+The cause is the replica stack. XMsink_c sits between nsink and the replica's drain, and that drain is held at the sinks' Vds by the cascode gate. The wider sink lowers its own Vgs by about 60 mV, which the resistor's 24 mV does not make up, so nsink falls and XMsink_c loses its room. Narrowing XMsink_c only moves the room between the two replica devices (at 12 um they keep 104 and 99 mV), and more resistance runs the sinks themselves short (72 mV at 700 Ohm, for 29.4 nV/rtHz). We dropped the degeneration. The sweep is in the record "Input noise at 10 kHz: three attempts" (section "Attempt 2").
+
+## Tail raised through the reference: NMOS cascode short at ff, 105 C
+
+Narrowing the PMOS reference XMpref from 16 um to 13 um raised the tail from 61 uA to 75 uA, and every other leg on ptail with it. The NMOS cascode gate leg then ran at 12.3 uA, its triode device dropped more, and the NMOS cascode sources moved up. The output-side NMOS cascode kept only 90 mV at ff, 105 C and 1.6 V out, and the supply current rose to 465 uA at tt, while the noise at ss_hot fell only to 30.5 nV/rtHz because the pair's own noise is mostly flicker. We did not keep the change. Holding the cascode would need the cascode gate leg (XMncas_p) and the NMOS stack feed (XMiabn) re-sized against the new reference, outside the folding stage.
 
 ## Offset groups that did not add up
 
