@@ -35,7 +35,7 @@ XMiabn iabn ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 
 * power-down: the bench current goes to vss, and every line to the rail that turns
 * its devices off. The ibias switch drops about 4 mV at 10 uA, far below any threshold.
-* The line pulls are minimum devices, since they only hold a line that nothing drives.
+* The line pulls are small, since they only hold a line that nothing else drives.
 XMoff_ibias ibias off vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 XMoff_ptail ptail offb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMoff_pcas pcas offb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1

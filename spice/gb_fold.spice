@@ -3,7 +3,7 @@
 .subckt gb_fold vss fold_a fold_b sw swb nsink ncas dion gn cn
 
 * folding sinks, 80 uA each (whole tail plus margin). W/L = 64 gives a Vdsat near 0.21 V
-* at 105 C. L is as short as the 0.75 mV offset sigma allows, since nsink charge sets the wake.
+* at 105 C. L is as short as the 0.75 mV offset sigma allows, to save area and nsink charge.
 XMsa fold_a nsink vss vss sg13_hv_nmos w=640u l=10u ng=80
 XMsb fold_b nsink vss vss sg13_hv_nmos w=640u l=10u ng=80
 
