@@ -117,7 +117,7 @@ def main():
              "| ff_hot | ff | 3.0 V | 105 C | typical |",
              "| ss_hot_bcs | ss | 3.0 V | 105 C | best case |",
              "| ff_cold_wcs | ff | 3.6 V | 0 C | worst case |", "",
-             "The wake bench also runs at the locked corner ss_cold, where the buffer wakes slowest.", "",
+             "The wake bench also runs once more at the locked corner ss_cold.", "",
              "## Rows", "",
              "| Corner | Bench | Blocks | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

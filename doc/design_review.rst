@@ -86,14 +86,14 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A pin pull-down like the one on ``swap`` (0.5/20 um, gate on vdd) carries 4 to 8 uA while its pin is high. Used for a power-down pin that is high while off, or left on ``swap`` held high while off, it draws 40 to 80 times the 0.1 uA budget, and a figure read from vdd alone never sees it.
      - high
      - The pin is ``en``, active high, so its pull-down carries nothing while off. The ``swap`` pull-down is gated by ``offb`` and is off while the buffer is. The off-state figure adds the currents into vdd, ``en`` and ``swap``.
-     - Row off_supply (bench ``off``, every corner): ``swap`` low and high, bench current on and off, 0.2, 1.0 and 1.6 V in. The planted fault ``tests/faults/swap_pull_always_on.patch`` (the ``swap`` pull-down gated by vdd) turns it from met to missed.
+     - Row off_supply (bench ``off``, every corner): ``swap`` low and high, bench current on and off, 0.2, 1.0 and 1.6 V in. The planted fault ``tests/faults/swap_pull_always_on.patch`` (the ``swap`` pull-down gated by vdd) turns it from met (worst 2.3 nA, ss_hot, extracted core) to missed (12.0 uA at ff_cold).
    * - R13
      - The nsink line holds about 21,900 um2 of thick-oxide gate, estimated at 70 to 100 pF, charged by one 10 uA leg, so a plain restart was expected to take 5 to 9 us.
      - high
-     - Wake budgeted at 5 us with a row of 10 us. A plain restart was simulated first and wakes in 3.0 to 3.3 us, because below threshold the line carries about 30 pF, so neither a held line nor a boost was added and every line is forced while off.
-     - Row wake (bench ``wake``, every corner), and ``make crossings`` at the four crossings and at ss_cold.
+     - Wake budgeted at 5 us with a row of 10 us. A plain restart was simulated first and woke in 3.0 to 3.3 us, because below threshold the line carries about 30 pF, so neither a held line nor a boost was added and every line is forced while off. With the sinks later shortened to 640/10 um it wakes in 2.32 to 2.45 us.
+     - Row wake (bench ``wake``, every corner, worst 2.45 us at ss_hot with the extracted core), and ``make crossings`` at the four crossings and at ss_cold (worst 2.42 us at ss_cold).
    * - R14
      - The benches draw the bench current from vdd so that supply_current counts it. With ``ibias`` shorted to vss while off, those 10 uA still leave vdd and the off-state figure reads about 10 uA.
      - medium
      - The off-state benches feed the bench current from a source of its own. The figure counts the buffer's own pins, and the bench current is printed beside it.
-     - Row off_supply with the bench current on and off (``bench_current_ua`` in the off bench's log).
+     - Row off_supply with the bench current on and off (``bench_current_ua`` in the off bench's log reads the 10 uA that the short carries), met at every corner and crossing.

@@ -1,6 +1,6 @@
 # gigbuf
 
-gigbuf is a unity-gain class-AB buffer for a processor die's analog test bus. It drives a pad and a production tester (20 pF parallel with 10 kOhm to 1.65 V) from inputs between 0.2 and 1.6 V, on IHP SG13G2 sg13_hv MOS devices at 3.0 to 3.6 V and 0 to 105 C. A static test mode swaps every offset-setting device of the input stage, so the offset changes sign and a tester can read it as half the difference of the two outputs, free of its own error. There is no trim and no logic.
+gigbuf is a unity-gain class-AB buffer for a processor die's analog test bus. It drives a pad and a production tester (20 pF parallel with 10 kOhm to 1.65 V) from inputs between 0.2 and 1.6 V, on IHP SG13G2 sg13_hv MOS devices at 3.0 to 3.6 V and 0 to 105 C. A static test mode swaps every offset-setting device of the input stage, so the offset changes sign and a tester can read it as half the difference of the two outputs, free of its own error. There is no trim, and no logic beyond the static buffers of the two control pins.
 
 A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS load mirror drives a common-source class-AB output through a Monticelli floating class-AB control. Miller capacitors from the output to the cascode sources compensate the loop.
 
@@ -8,6 +8,7 @@ A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS 
                     ptail pcas ncas nsink iabp iabn
    ibias --> gb_bias ------------------------------> all blocks
    swap ---> gb_tmctl -- sw swb --> gb_core, gb_fold
+   en ----->          -- off offb --> gb_bias, gb_out
 
    in ---> gb_core --- fold_a, fold_b ---> gb_fold
               |  dio, gp, cp                  | dion, gn, cn
@@ -48,23 +49,28 @@ Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold 
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) |
 |---|---|---|---|---|
-| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 2.13 mV | 1.83 mV | ss_hot |
-| Test-mode readback error, every sample | within 0.5 mV | 0.045 mV | 0.054 mV | ff_cold |
-| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 96.0 dB | 96.0 dB | ss_hot, 0.3 V |
-| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.4 deg | 72.7 deg | ff_cold, 30 pF |
-| Gain margin, same cases | at least 10 dB | 16.9 dB | 17.0 dB | ff_cold, 5 pF |
-| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.346 us | 0.348 us | ss_hot |
-| Supply current, in and out at 1.65 V | at most 500 uA | 387.5 uA | 387.7 uA | tt |
+| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 2.54 mV | 1.99 mV | ss_hot |
+| Test-mode readback error, every sample | within 0.5 mV | 0.036 mV | 0.062 mV | ff_cold |
+| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 95.1 dB | 95.1 dB | ss_hot, 0.3 V |
+| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.5 deg | 72.8 deg | ff_cold, 30 pF |
+| Gain margin, same cases | at least 10 dB | 16.8 dB | 16.9 dB | ff_cold, 5 pF |
+| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.345 us | 0.347 us | ss_hot |
+| Supply current, in and out at 1.65 V | at most 500 uA | 387.9 uA | 388.0 uA | tt |
 | Output quiescent current over typical | 0.5 to 2 | 0.91 to 1.12 | 0.91 to 1.12 | ss_cold, ff_cold |
-| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.012 mV | 0.036 mV | ss_hot |
-| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | 0.0054 mV | ss_hot |
-| Model against transistors, settling time | within 15% | 1.08% | 0.85% | ss_hot |
-| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 31.3 nV/rtHz, missed | 31.2 nV/rtHz, missed | ss_hot |
-| Offset 3-sigma (stretch) | at most 3 mV | 2.13 mV | 1.83 mV | ss_hot |
+| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.014 mV | 0.037 mV | ss_hot |
+| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0063 mV | 0.0063 mV | ss_hot |
+| Model against transistors, settling time | within 15% | 1.50% | 1.30% | ss_hot |
+| Powered down, current into vdd, en and swap | at most 1 uA | 0.0012 uA | 0.0023 uA | ss_hot |
+| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.25 nA | 0.25 nA | ss_hot |
+| Wake from en rising, to 1 mV | at most 10 us | 2.45 us | 2.45 us | ss_hot |
+| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 31.8 nV/rtHz, missed | 31.7 nV/rtHz, missed | ss_hot |
+| Offset 3-sigma (stretch) | at most 3 mV | 2.54 mV | 1.99 mV | ss_hot |
 
-The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's phase margin with the extracted core is at least 72.7 deg (ff_cold, 30 pF, limit 55 deg). Its DRC is clean and its LVS matches. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
+The three power-down rows are the project's own, beside the specification's.
 
-Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges and the headroom deck at every corner, and writes `doc/crossings.md`. Every row is met there. The headroom budget of 100 mV holds for every stacked device at 0.3, 1.0 and 1.6 V out, and the output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
+The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's phase margin with the extracted core is at least 72.8 deg (ff_cold, 30 pF, limit 55 deg). Its DRC is clean and its LVS matches. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
+
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges (the power-down rows and wake included, and wake once more at ss_cold) and the headroom deck at every corner, and writes `doc/crossings.md`. Every row is met there. The headroom budget of 100 mV holds for every stacked device at 0.3, 1.0 and 1.6 V out, and the output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
 
 The open items, with their reasons, are listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives every row at every corner, the curves, the tester readout over 200 mismatch samples a corner ([record](doc/testmode.md)) and the settling between levels from the model.
 

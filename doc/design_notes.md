@@ -172,4 +172,6 @@ A leakage bench that stepped `out` from 0 to 1.65 V and then to vdd in one trans
 
 ### Wake
 
-The plan expected 70 to 100 pF on the nsink line and a plain restart of 5 to 9 us. The line charged 0.66 V in 2 us from its 10 uA leg, about 30 pF over the swing, because below threshold the sinks' gates see only part of their oxide capacitance. A plain restart wakes in 3.0 to 3.3 us (wake bench, extracted core, the four corners and the crossings), so neither a held line nor a boost was needed. Note that the output does not go straight to its level. At ss_cold it rises from the tester's 1.65 V to 2.34 V while only the NMOS half of the bias is up, falls to 3 mV as the folding sinks come up, and then slews to 1.0 V. A tester must wait for the wake time before it reads.
+The plan expected 70 to 100 pF on the nsink line and a plain restart of 5 to 9 us. With the 768/12 um sinks of the time, the line charged 0.66 V in 2 us from its 10 uA leg, about 30 pF over the swing, because below threshold the sinks' gates see only part of their oxide capacitance. A plain restart woke in 3.0 to 3.3 us (wake bench, extracted core, the four corners), so neither a held line nor a boost was needed. With the sinks at 640/10 um it wakes in 2.32 to 2.45 us at the four corners (`signoff run signoff/gigbuf.toml`) and in 2.30 to 2.42 us at the crossings and ss_cold (`make crossings`), all with the extracted core.
+
+Note that the output does not go straight to its level. It rises from the tester's 1.65 V to 2.34 to 2.42 V within 0.2 us of the edge, while only the part of the bias fed from ptail is up, falls to within 3 mV of vss about 2 us after the edge as nsink brings up the folding sinks and the PMOS cascode gate, and then slews to 1.0 V. A tester must wait for the wake time before it reads.
