@@ -650,13 +650,17 @@ def testmode_section(testmode):
     return lines
 
 
-def crossings_section(crossings):
+def crossings_section(crossings, locked):
+    beyond = [corner for corner in crossings["corners"] if corner not in locked]
+    again = [corner for corner in crossings["corners"] if corner in locked]
+    where = f"at the corners that the locked ones leave out ({', '.join(beyond)})"
+    if again:
+        where += f", and some of them again at {', '.join(again)}"
     lines = [
         "## Range crossings",
         "",
         f"The Range crossings record (`{crossings['commands'][1]}`) runs each block's shortest bench "
-        f"({', '.join(crossings['benches'])}) with the extracted core at the corners that the locked ones leave "
-        f"out ({', '.join(crossings['corners'])}). Of its {crossings['rows']} row figures "
+        f"({', '.join(crossings['benches'])}) with the extracted core {where}. Of its {crossings['rows']} row figures "
         + (f"{len(crossings['missed'])} are missed" if crossings["missed"] else "none is missed")
         + (f", and {crossings['failed']} runs failed." if crossings["failed"] else ", and no run failed."),
     ]
@@ -742,7 +746,7 @@ def document(context):
     lines += power_down_section(context)
     lines += testmode_section(context["testmode"])
     lines += core_section(context["core"], context["core_report"])
-    lines += crossings_section(context["crossings"])
+    lines += crossings_section(context["crossings"], context["corner_names"])
     lines += not_covered(context["buffer"], context["crossings"])
     return "\n".join(lines)
 

@@ -224,6 +224,19 @@ def test_crossings_record():
     assert record["headroom_short"] == [("out_nmos at 0.2 V out", "tt", "34"), ("out_nmos at 0.2 V out", "ff_hot", "6")]
 
 
+@pytest.mark.parametrize("corners, phrase", [
+    (["ff_hot", "ss_cold_typ"], "leave out (ff_hot, ss_cold_typ). Of its"),
+    (["ff_hot", "ss_cold"], "leave out (ff_hot), and some of them again at ss_cold. Of its"),
+])
+def test_crossings_section_tells_a_locked_corner_apart(corners, phrase):
+    record = records.read_crossings(CASES / "datasheet_crossings.md")
+    record["corners"] = corners
+
+    lines = datasheet.crossings_section(record, ["tt", "ss_hot", "ss_cold", "ff_cold"])
+
+    assert phrase in lines[2]
+
+
 def test_crossings_count_at_odds_with_table_fails(tmp_path):
     path = copy_with(tmp_path, CASES / "datasheet_crossings.md", "1 row figures missed", "0 row figures missed")
 

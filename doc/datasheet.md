@@ -47,46 +47,46 @@ Min and Max are the least and the greatest value over every corner, sweep point 
 
 | Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -2.19 | 2.35 | 2.469 | mV | -6 to 6 | met | schematic | schematic offset |
-| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.91 | -1.872 | 1.756 | mV | -6 to 6 | met | extracted core | sign-off |
-| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.02596 | 0.02861 | 0.0321 | mV | -0.5 to 0.5 | met | schematic | schematic offset |
-| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.01492 | 0.05315 | 0.05702 | mV | -0.5 to 0.5 | met | extracted core | sign-off |
-| Open-loop DC gain at 0.3, 1.0 and 1.6 V output (`dc_gain`) | every corner, vout 0.3, 1.0, 1.6, 12 values | 96.04 | 99.52 | 105.4 | dB | at least 75 | met | extracted core | sign-off |
-| Follower phase margin with 5 pF and with 30 pF (`phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 72.7 | 74.44 | 77.18 | deg | at least 55 | met | extracted core | sign-off |
-| Follower gain margin with 5 pF and with 30 pF (`gain_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 17.07 | 17.31 | 24.02 | dB | at least 10 | met | extracted core | sign-off |
-| 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV (`settling`) | every corner, 4 values | 0.2825 | 0.3157 | 0.3479 | us | at most 1.5 | met | extracted core | sign-off |
-| Supply current, input and output at 1.65 V (`supply_current`) | tt only, 1 value | 387.7 | 387.7 | 387.7 | uA | at most 500 | met | extracted core | sign-off |
-| Output quiescent current over its value at the typical corner (`iq_spread`) | every corner, 4 values | 0.907 | 1 | 1.115 | ratio | 0.5 to 2 | met | extracted core | sign-off |
-| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function_tt`) | tt only, 1 value | 0.03104 | 0.03104 | 0.03104 | mV | at most 1 | met | extracted core | sign-off |
-| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function`) | every corner, 4 values | 0.02634 | 0.03104 | 0.0358 | mV | at most 1 | met | extracted core | sign-off |
-| Output error 20 us after a 10 us supply ramp (`startup`) | every corner, 4 values | 0.0029 | 0.0041 | 0.0054 | mV | at most 1 | met | extracted core | sign-off |
-| Verilog-A model against transistors, settling time (`model_settling`) | every corner, 4 values | 0.1604 | 0.5954 | 0.8217 | % | at most 15 | met | extracted core and model | sign-off |
-| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 22.66 | 25.09 | 31.27 | nV/rtHz | at most 30 | missed (stretch) | schematic | schematic noise |
-| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 22.57 | 25 | 31.16 | nV/rtHz | at most 30 | missed (stretch) | extracted core | sign-off |
-| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -2.19 | 2.35 | 2.469 | mV | -3 to 3 | met (stretch) | schematic | schematic offset |
-| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.91 | -1.872 | 1.756 | mV | -3 to 3 | met (stretch) | extracted core | sign-off |
-| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | every corner, 4 values | 0.001516 | 0.001697 | 0.002285 | uA | at most 1 (own) | met | extracted core | sign-off |
+| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -2.22 | 2.415 | 2.535 | mV | -6 to 6 | met | schematic | schematic offset |
+| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.985 | -1.94 | 1.828 | mV | -6 to 6 | met | extracted core | sign-off |
+| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.02892 | 0.03201 | 0.03614 | mV | -0.5 to 0.5 | met | schematic | schematic offset |
+| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.01898 | 0.05795 | 0.06242 | mV | -0.5 to 0.5 | met | extracted core | sign-off |
+| Open-loop DC gain at 0.3, 1.0 and 1.6 V output (`dc_gain`) | every corner, vout 0.3, 1.0, 1.6, 12 values | 95.13 | 98.49 | 104 | dB | at least 75 | met | extracted core | sign-off |
+| Follower phase margin with 5 pF and with 30 pF (`phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 72.77 | 74.52 | 77.25 | deg | at least 55 | met | extracted core | sign-off |
+| Follower gain margin with 5 pF and with 30 pF (`gain_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 16.94 | 17.14 | 24.13 | dB | at least 10 | met | extracted core | sign-off |
+| 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV (`settling`) | every corner, 4 values | 0.2828 | 0.3159 | 0.3471 | us | at most 1.5 | met | extracted core | sign-off |
+| Supply current, input and output at 1.65 V (`supply_current`) | tt only, 1 value | 388 | 388 | 388 | uA | at most 500 | met | extracted core | sign-off |
+| Output quiescent current over its value at the typical corner (`iq_spread`) | every corner, 4 values | 0.9065 | 1 | 1.116 | ratio | 0.5 to 2 | met | extracted core | sign-off |
+| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function_tt`) | tt only, 1 value | 0.0323 | 0.0323 | 0.0323 | mV | at most 1 | met | extracted core | sign-off |
+| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function`) | every corner, 4 values | 0.02746 | 0.0323 | 0.03741 | mV | at most 1 | met | extracted core | sign-off |
+| Output error 20 us after a 10 us supply ramp (`startup`) | every corner, 4 values | 0.0035 | 0.0047 | 0.0063 | mV | at most 1 | met | extracted core | sign-off |
+| Verilog-A model against transistors, settling time (`model_settling`) | every corner, 4 values | 0.09347 | 0.5533 | 1.3 | % | at most 15 | met | extracted core and model | sign-off |
+| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 23.08 | 25.57 | 31.84 | nV/rtHz | at most 30 | missed (stretch) | schematic | schematic noise |
+| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 23 | 25.48 | 31.73 | nV/rtHz | at most 30 | missed (stretch) | extracted core | sign-off |
+| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -2.22 | 2.415 | 2.535 | mV | -3 to 3 | met (stretch) | schematic | schematic offset |
+| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.985 | -1.94 | 1.828 | mV | -3 to 3 | met (stretch) | extracted core | sign-off |
+| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | every corner, 4 values | 0.001516 | 0.001697 | 0.002283 | uA | at most 1 (own) | met | extracted core | sign-off |
 | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | every corner, 4 values | 0.05114 | 0.06034 | 0.2489 | nA | at most 100 (own) | met | extracted core | sign-off |
-| en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value (`wake`) | every corner, 4 values | 3.11 | 3.184 | 3.288 | us | at most 10 (own) | met | extracted core | sign-off |
-| Follower phase margin with 5 pF and with 30 pF, extracted core in the schematic buffer (`core_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 72.7 | 74.44 | 77.18 | deg | at least 55 | met | extracted core | core sign-off |
+| en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value (`wake`) | every corner, 4 values | 2.317 | 2.364 | 2.449 | us | at most 10 (own) | met | extracted core | sign-off |
+| Follower phase margin with 5 pF and with 30 pF, extracted core in the schematic buffer (`core_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 72.77 | 74.52 | 77.25 | deg | at least 55 | met | extracted core | core sign-off |
 
-The stretch row `noise_10k` is missed with 31.16 nV/rtHz at ss_hot (extracted core) and 31.27 nV/rtHz at ss_hot (schematic), against the specification's at most 30 nV/rtHz. A stretch row gates nothing.
+The stretch row `noise_10k` is missed with 31.73 nV/rtHz at ss_hot (extracted core) and 31.84 nV/rtHz at ss_hot (schematic), against the specification's at most 30 nV/rtHz. A stretch row gates nothing.
 
 The sign-off benches print these figures beside their rows. The specification sets no limit on them.
 
 | Figure | Condition | Min | Typ (tt) | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Slew rate, rising | 0.3 to 1.5 V step, tester load, every corner | 4.989 | 5.53 | 6.167 | V/us | extracted core | sign-off |
-| Slew rate, falling | 1.5 to 0.3 V step, tester load, every corner | 5.088 | 5.636 | 6.283 | V/us | extracted core | sign-off |
-| Loop unity-gain frequency | follower at 1.0 V, tester load, every corner | 3.811 | 5.05 | 6.044 | MHz | extracted core | sign-off |
-| Phase margin | follower at 1.0 V, tester load, every corner | 73.21 | 75 | 76.61 | deg | extracted core | sign-off |
+| Slew rate, rising | 0.3 to 1.5 V step, tester load, every corner | 4.986 | 5.526 | 6.162 | V/us | extracted core | sign-off |
+| Slew rate, falling | 1.5 to 0.3 V step, tester load, every corner | 5.087 | 5.634 | 6.281 | V/us | extracted core | sign-off |
+| Loop unity-gain frequency | follower at 1.0 V, tester load, every corner | 3.81 | 5.05 | 6.044 | MHz | extracted core | sign-off |
+| Phase margin | follower at 1.0 V, tester load, every corner | 73.29 | 75.07 | 76.69 | deg | extracted core | sign-off |
 
 The largest noise contributors at ss_hot and 10 kHz on the schematic, referred to the input, from `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic`:
 
 | Device | nV/rtHz |
 |---|---|
-| xfold.xmsa | 13.8 |
-| xfold.xmsb | 13.8 |
+| xfold.xmsa | 14.4 |
+| xfold.xmsb | 14.4 |
 | xcore.xmpa | 13.1 |
 | xcore.xmpb | 13.1 |
 
@@ -94,10 +94,10 @@ The largest noise contributors at ss_hot and 10 kHz on the schematic, referred t
 
 | Run | Command | Netlist | Notes |
 |---|---|---|---|
-| sign-off | `signoff run signoff/gigbuf.toml` | extracted core | verdict PASS, report written 2026-12-25 15:31 |
-| core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-25 15:31 |
-| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 66 s |
-| schematic noise | `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 3 s |
+| sign-off | `signoff run signoff/gigbuf.toml` | extracted core | verdict PASS, report written 2026-12-25 15:51 |
+| core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-25 15:51 |
+| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 75 s |
+| schematic noise | `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 4 s |
 | noise sweep | `signoff sim datasheet/datasheet.toml noise_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 3 s |
 | supply rejection | `signoff sim datasheet/datasheet.toml psrr --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 5 s |
 | model levels | `make datasheet` | model | `datasheet/model_settle.py`, 80 edges in 1 s, parameters fitted by the sign-off run's model bench |
@@ -114,10 +114,10 @@ The supply rejection (PSRR) is the ratio of a small signal on vdd to what it lea
 |---|---|---|---|---|---|---|---|
 | tt | normal | 80.6 | 60.6 | 40.6 | 20.6 | 5.2 | 1.9 |
 | tt | swapped | 80.6 | 60.6 | 40.6 | 20.6 | 5.2 | 1.9 |
-| ss_hot | normal | 78.0 | 58.0 | 38.0 | 18.1 | 5.2 | 2.3 |
-| ss_hot | swapped | 78.0 | 58.0 | 38.0 | 18.1 | 5.2 | 2.3 |
-| ss_cold | normal | 80.1 | 60.1 | 40.1 | 20.1 | 5.3 | 2.0 |
-| ss_cold | swapped | 80.1 | 60.1 | 40.1 | 20.1 | 5.3 | 2.0 |
+| ss_hot | normal | 78.0 | 58.0 | 38.0 | 18.1 | 5.2 | 2.2 |
+| ss_hot | swapped | 78.0 | 58.0 | 38.0 | 18.1 | 5.2 | 2.2 |
+| ss_cold | normal | 80.1 | 60.1 | 40.1 | 20.1 | 5.2 | 2.0 |
+| ss_cold | swapped | 80.1 | 60.1 | 40.1 | 20.1 | 5.2 | 2.0 |
 | ff_cold | normal | 82.2 | 62.2 | 42.2 | 22.3 | 5.3 | 2.4 |
 | ff_cold | swapped | 82.2 | 62.2 | 42.2 | 22.3 | 5.3 | 2.4 |
 
@@ -129,32 +129,32 @@ PSRR from vdd to `out` at every corner, normal mode solid and swapped mode dashe
 
 ## Settling between levels
 
-These settling times come from the Verilog-A model (`model/gigbuf.va`), not from transistors, because records of every pair of levels at every corner are too long for CI. At each corner the model takes the parameters that the model bench of the last sign-off run fitted to the extracted core there. That bench finds the model's settling within 0.8217 % of the transistors' (ss_hot, against the specification's at most 15 %). The input steps from one level to the other and back through 1 kOhm with 2 ns edges into the tester load, and each time runs from the start of the source edge until `out` stays within 1 mV of its final value. The runs are made by `make datasheet`.
+These settling times come from the Verilog-A model (`model/gigbuf.va`), not from transistors, because records of every pair of levels at every corner are too long for CI. At each corner the model takes the parameters that the model bench of the last sign-off run fitted to the extracted core there. That bench finds the model's settling within 1.3 % of the transistors' (ss_hot, against the specification's at most 15 %). The input steps from one level to the other and back through 1 kOhm with 2 ns edges into the tester load, and each time runs from the start of the source edge until `out` stays within 1 mV of its final value. The runs are made by `make datasheet`.
 
 | From | To | tt (us) | ss_hot (us) | ss_cold (us) | ff_cold (us) | Worst (us) |
 |---|---|---|---|---|---|---|
-| 0.2 V | 0.6 V | 0.177 | 0.191 | 0.166 | 0.157 | 0.191 |
-| 0.2 V | 1.0 V | 0.25 | 0.271 | 0.245 | 0.223 | 0.271 |
-| 0.2 V | 1.4 V | 0.318 | 0.351 | 0.325 | 0.282 | 0.351 |
-| 0.2 V | 1.6 V | 0.351 | 0.391 | 0.364 | 0.311 | 0.391 |
-| 0.6 V | 0.2 V | 0.139 | 0.19 | 0.159 | 0.129 | 0.19 |
-| 0.6 V | 1.0 V | 0.177 | 0.191 | 0.166 | 0.157 | 0.191 |
-| 0.6 V | 1.4 V | 0.25 | 0.271 | 0.245 | 0.223 | 0.271 |
-| 0.6 V | 1.6 V | 0.284 | 0.311 | 0.285 | 0.253 | 0.311 |
-| 1.0 V | 0.2 V | 0.21 | 0.268 | 0.237 | 0.193 | 0.268 |
-| 1.0 V | 0.6 V | 0.139 | 0.19 | 0.159 | 0.129 | 0.19 |
-| 1.0 V | 1.4 V | 0.177 | 0.191 | 0.166 | 0.157 | 0.191 |
-| 1.0 V | 1.6 V | 0.214 | 0.231 | 0.206 | 0.191 | 0.231 |
-| 1.4 V | 0.2 V | 0.281 | 0.347 | 0.315 | 0.254 | 0.347 |
-| 1.4 V | 0.6 V | 0.21 | 0.268 | 0.237 | 0.193 | 0.268 |
-| 1.4 V | 1.0 V | 0.139 | 0.19 | 0.159 | 0.129 | 0.19 |
-| 1.4 V | 1.6 V | 0.135 | 0.155 | 0.127 | 0.118 | 0.155 |
-| 1.6 V | 0.2 V | 0.316 | 0.386 | 0.354 | 0.285 | 0.386 |
-| 1.6 V | 0.6 V | 0.245 | 0.307 | 0.276 | 0.224 | 0.307 |
-| 1.6 V | 1.0 V | 0.174 | 0.229 | 0.198 | 0.161 | 0.229 |
-| 1.6 V | 1.4 V | 0.106 | 0.154 | 0.121 | 0.0956 | 0.154 |
+| 0.2 V | 0.6 V | 0.177 | 0.192 | 0.166 | 0.158 | 0.192 |
+| 0.2 V | 1.0 V | 0.25 | 0.272 | 0.245 | 0.223 | 0.272 |
+| 0.2 V | 1.4 V | 0.318 | 0.352 | 0.324 | 0.283 | 0.352 |
+| 0.2 V | 1.6 V | 0.351 | 0.392 | 0.364 | 0.311 | 0.392 |
+| 0.6 V | 0.2 V | 0.14 | 0.191 | 0.159 | 0.127 | 0.191 |
+| 0.6 V | 1.0 V | 0.177 | 0.192 | 0.166 | 0.158 | 0.192 |
+| 0.6 V | 1.4 V | 0.25 | 0.272 | 0.245 | 0.223 | 0.272 |
+| 0.6 V | 1.6 V | 0.284 | 0.312 | 0.285 | 0.253 | 0.312 |
+| 1.0 V | 0.2 V | 0.21 | 0.269 | 0.237 | 0.19 | 0.269 |
+| 1.0 V | 0.6 V | 0.14 | 0.191 | 0.159 | 0.127 | 0.191 |
+| 1.0 V | 1.4 V | 0.177 | 0.192 | 0.166 | 0.158 | 0.192 |
+| 1.0 V | 1.6 V | 0.214 | 0.232 | 0.205 | 0.192 | 0.232 |
+| 1.4 V | 0.2 V | 0.281 | 0.347 | 0.315 | 0.252 | 0.347 |
+| 1.4 V | 0.6 V | 0.21 | 0.269 | 0.237 | 0.19 | 0.269 |
+| 1.4 V | 1.0 V | 0.14 | 0.191 | 0.159 | 0.127 | 0.191 |
+| 1.4 V | 1.6 V | 0.135 | 0.155 | 0.126 | 0.118 | 0.155 |
+| 1.6 V | 0.2 V | 0.317 | 0.387 | 0.354 | 0.283 | 0.387 |
+| 1.6 V | 0.6 V | 0.246 | 0.308 | 0.276 | 0.221 | 0.308 |
+| 1.6 V | 1.0 V | 0.175 | 0.23 | 0.198 | 0.159 | 0.23 |
+| 1.6 V | 1.4 V | 0.106 | 0.155 | 0.122 | 0.0936 | 0.155 |
 
-The slowest edge is 0.2 to 1.6 V at ss_hot, 0.391 us.
+The slowest edge is 0.2 to 1.6 V at ss_hot, 0.392 us.
 
 ## Curves
 
@@ -164,7 +164,7 @@ The settle bench's 0.3 to 1.5 V step and return at tt and at ss_hot, the slowest
 
 ![Loop gain](datasheet_loopgain.png)
 
-Loop gain of the follower at tt and 1.0 V in, in both modes with 5 pF and 30 pF, with the extracted core, from the stability bench of `signoff run signoff/gigbuf.toml`. The least phase margin over every corner, mode and input level is 72.7 deg (ff_cold cload=30p).
+Loop gain of the follower at tt and 1.0 V in, in both modes with 5 pF and 30 pF, with the extracted core, from the stability bench of `signoff run signoff/gigbuf.toml`. The least phase margin over every corner, mode and input level is 72.77 deg (ff_cold cload=30p).
 
 ![Noise spectrum](datasheet_noise.png)
 
@@ -182,15 +182,15 @@ The settle bench at ss_hot on the extracted core and on the Verilog-A model with
 
 With `en` low the buffer is powered down. Every bias line is pulled to the rail that turns its devices off, the bench current into `ibias` is shunted to vss inside the buffer, and both output devices are held off, so `out` is at high impedance and another driver can use the test bus. The bench current may stay on while the buffer is off. It then flows to vss, and it is not counted in the supply current below. An open `en` pin is pulled low, so a buffer that nobody enables stays off. While `en` is low the test-mode switches rest in the normal mode whatever `swap` does. The `swap` pull-down is turned off then, so `swap` held high draws nothing (it is counted below), and an open `swap` pin may float.
 
-When `en` rises, the bias lines restart from their rails and `out` returns to the input. The wake time runs from the start of the `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final value, with 1.0 V in and the tester load. It is longest at ss_cold, 3.29 us.
+When `en` rises, the bias lines restart from their rails and `out` returns to the input. The wake time runs from the start of the `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final value, with 1.0 V in and the tester load. It is longest at ss_hot, 2.45 us.
 
 Each value below is the worst at its corner, from `signoff run signoff/gigbuf.toml` with the extracted core. These limits are the project's own, since the specification does not state the power-down.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | 0.0017 | 0.00229 | 0.00152 | 0.00212 | uA | at most 1 | met |
+| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | 0.0017 | 0.00228 | 0.00152 | 0.00212 | uA | at most 1 | met |
 | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | 0.0603 | 0.249 | 0.0511 | 0.149 | nA | at most 100 | met |
-| en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value (`wake`) | 3.18 | 3.27 | 3.29 | 3.11 | us | at most 10 | met |
+| en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value (`wake`) | 2.36 | 2.45 | 2.42 | 2.32 | us | at most 10 | met |
 
 ## Test mode
 
@@ -202,20 +202,20 @@ The Test-mode readback record reads 200 mismatch samples a corner that way throu
 
 | Corner | Input | Worst readback error | Readback error, 3-sigma | Offset, 3-sigma |
 |---|---|---|---|---|
-| tt | 0.2 V | -0.0457 | -0.056 to +0.049 | -1.921 to +1.949 |
-| tt | 1.0 V | +0.0415 | -0.046 to +0.054 | -1.930 to +1.944 |
-| tt | 1.6 V | +0.0460 | -0.041 to +0.058 | -1.938 to +1.942 |
-| ss_hot | 0.2 V | -0.0478 | -0.055 to +0.045 | -2.042 to +2.072 |
-| ss_hot | 1.0 V | +0.0420 | -0.042 to +0.053 | -2.055 to +2.064 |
-| ss_hot | 1.6 V | +0.0480 | -0.035 to +0.059 | -2.065 to +2.060 |
-| ss_cold | 0.2 V | -0.0437 | -0.052 to +0.042 | -1.881 to +1.914 |
-| ss_cold | 1.0 V | +0.0367 | -0.043 to +0.048 | -1.891 to +1.909 |
-| ss_cold | 1.6 V | +0.0409 | -0.038 to +0.053 | -1.899 to +1.907 |
-| ff_cold | 0.2 V | -0.0476 | -0.058 to +0.056 | -1.884 to +1.908 |
-| ff_cold | 1.0 V | +0.0454 | -0.051 to +0.058 | -1.891 to +1.905 |
-| ff_cold | 1.6 V | +0.0485 | -0.047 to +0.061 | -1.896 to +1.904 |
+| tt | 0.2 V | -0.0669 | -0.063 to +0.053 | -1.947 to +2.087 |
+| tt | 1.0 V | -0.0565 | -0.053 to +0.060 | -1.957 to +2.080 |
+| tt | 1.6 V | +0.0530 | -0.047 to +0.065 | -1.964 to +2.077 |
+| ss_hot | 0.2 V | -0.0624 | -0.062 to +0.048 | -2.058 to +2.205 |
+| ss_hot | 1.0 V | -0.0482 | -0.048 to +0.058 | -2.072 to +2.195 |
+| ss_hot | 1.6 V | +0.0517 | -0.040 to +0.065 | -2.082 to +2.190 |
+| ss_cold | 0.2 V | -0.0600 | -0.059 to +0.046 | -1.908 to +2.050 |
+| ss_cold | 1.0 V | -0.0502 | -0.049 to +0.053 | -1.919 to +2.043 |
+| ss_cold | 1.6 V | +0.0469 | -0.043 to +0.058 | -1.927 to +2.041 |
+| ff_cold | 0.2 V | -0.0704 | -0.066 to +0.062 | -1.914 to +2.047 |
+| ff_cold | 1.0 V | -0.0626 | -0.058 to +0.064 | -1.921 to +2.043 |
+| ff_cold | 1.6 V | -0.0582 | -0.054 to +0.068 | -1.927 to +2.041 |
 
-0 of 2400 readings fall outside the specification's limit on the readback error. The worst is +0.0485 mV, at ff_cold and 1.6 V in (sample 126).
+0 of 2400 readings fall outside the specification's limit on the readback error. The worst is -0.0704 mV, at ff_cold and 0.2 V in (sample 176).
 
 ![Readback error](testmode_hist.png)
 
@@ -223,7 +223,7 @@ Readback error of every sample on the schematic, from the Test-mode readback rec
 
 ## Drawn core
 
-gb_core is drawn with the kit's PCells in 5871 um2, with the pair and the mirror in common centroid and dummies at the row ends. In `signoff run signoff/gb_core.toml` its DRC gives 'no violation' (pass) and its LVS '19 devices and 13 ports match' (pass), and the extraction holds 434 fF of wiring. With the extracted core in the schematic buffer, the follower's phase margin is 72.7 deg at worst (ff_cold cload=30p).
+gb_core is drawn with the kit's PCells in 5871 um2, with the pair and the mirror in common centroid and dummies at the row ends. In `signoff run signoff/gb_core.toml` its DRC gives 'no violation' (pass) and its LVS '19 devices and 13 ports match' (pass), and the extraction holds 434 fF of wiring. With the extracted core in the schematic buffer, the follower's phase margin is 72.77 deg at worst (ff_cold cload=30p).
 
 ![gb_core layout](gb_core_layout.png)
 
@@ -231,7 +231,7 @@ The drawn core, as written by `make layout`.
 
 ## Range crossings
 
-The Range crossings record (`make crossings`) runs each block's shortest bench (startup, supply, iq, gain, stability, settle, offset) with the extracted core at the corners that the locked ones leave out (ss_cold_typ, ff_hot, ss_hot_bcs, ff_cold_wcs). Of its 40 row figures none is missed, and no run failed.
+The Range crossings record (`make crossings`) runs each block's shortest bench (startup, supply, iq, gain, stability, settle, offset, off, leakage, wake) with the extracted core at the corners that the locked ones leave out (ss_cold_typ, ff_hot, ss_hot_bcs, ff_cold_wcs), and some of them again at ss_cold. Of its 53 row figures none is missed, and no run failed.
 
 Its headroom deck, on the schematic, gives Vds - Vdsat of every stacked device at 8 corners. Under their budget are out_nmos at 0.2 V out with 3 to 43 mV at 8 of the 8 corners.
 
@@ -239,5 +239,5 @@ Every figure is in the [Range crossings](crossings.md) record.
 
 ## Not covered
 
-The test-mode readout was run on the schematic only, where the specification states it. The settling between levels comes from the model, at the five levels listed, and is only as close to the transistors as the model row shows. The sign-off noise bench gives one point at 10 kHz, so the spectrum comes from the datasheet's own sweep. Corners beyond the four locked ones were run only for the Range crossings record. The supply rejection has no row and was run at 1.0 V in only, with the extracted core. The power-down rows hold the project's own limits, as the specification does not state the power-down. The Range crossings record does not run the `off`, `leakage` and `wake` benches, so those rows are given at the locked corners only.
+The test-mode readout was run on the schematic only, where the specification states it. The settling between levels comes from the model, at the five levels listed, and is only as close to the transistors as the model row shows. The sign-off noise bench gives one point at 10 kHz, so the spectrum comes from the datasheet's own sweep. Corners beyond the four locked ones were run only for the Range crossings record. The supply rejection has no row and was run at 1.0 V in only, with the extracted core. The power-down rows hold the project's own limits, as the specification does not state the power-down.
 

@@ -17,10 +17,10 @@ Every locked corner was run with 200 fixed-seed mismatch samples, all six blocks
 
 | Corner | Command | Wall time | Transient fallbacks |
 |---|---|---|---|
-| tt | `signoff sim testmode/testmode.toml testmode --corner tt --schematic --samples 200 -j 6 --out build/testmode/tt` | 194 s | 0 |
-| ss_hot | `signoff sim testmode/testmode.toml testmode --corner ss_hot --schematic --samples 200 -j 6 --out build/testmode/ss_hot` | 187 s | 0 |
-| ss_cold | `signoff sim testmode/testmode.toml testmode --corner ss_cold --schematic --samples 200 -j 6 --out build/testmode/ss_cold` | 187 s | 0 |
-| ff_cold | `signoff sim testmode/testmode.toml testmode --corner ff_cold --schematic --samples 200 -j 6 --out build/testmode/ff_cold` | 211 s | 0 |
+| tt | `signoff sim testmode/testmode.toml testmode --corner tt --schematic --samples 200 -j 4 --out build/testmode/tt` | 260 s | 0 |
+| ss_hot | `signoff sim testmode/testmode.toml testmode --corner ss_hot --schematic --samples 200 -j 4 --out build/testmode/ss_hot` | 205 s | 0 |
+| ss_cold | `signoff sim testmode/testmode.toml testmode --corner ss_cold --schematic --samples 200 -j 4 --out build/testmode/ss_cold` | 234 s | 0 |
+| ff_cold | `signoff sim testmode/testmode.toml testmode --corner ff_cold --schematic --samples 200 -j 4 --out build/testmode/ff_cold` | 276 s | 0 |
 
 Each operating point that ngspice could reach by neither gmin nor source stepping, and so took from a transient, is counted in the last column. Such a point is kept, because it was found right in the follower benches (Design notes, Operating point not found at the cold corners), but a count above zero is worth a look.
 
@@ -30,21 +30,21 @@ Readback error is the tester's estimate minus the sample's own offset, in mV. Th
 
 | Corner | Input | Worst readback error | Sample | Readback error, 3-sigma | Offset, 3-sigma | Outside |
 |---|---|---|---|---|---|---|
-| tt | 0.2 V | -0.0457 mV | 10 | -0.056 to +0.049 mV | -1.921 to +1.949 mV | 0 |
-| tt | 1.0 V | +0.0415 mV | 26 | -0.046 to +0.054 mV | -1.930 to +1.944 mV | 0 |
-| tt | 1.6 V | +0.0460 mV | 26 | -0.041 to +0.058 mV | -1.938 to +1.942 mV | 0 |
-| ss_hot | 0.2 V | -0.0478 mV | 160 | -0.055 to +0.045 mV | -2.042 to +2.072 mV | 0 |
-| ss_hot | 1.0 V | +0.0420 mV | 55 | -0.042 to +0.053 mV | -2.055 to +2.064 mV | 0 |
-| ss_hot | 1.6 V | +0.0480 mV | 55 | -0.035 to +0.059 mV | -2.065 to +2.060 mV | 0 |
-| ss_cold | 0.2 V | -0.0437 mV | 160 | -0.052 to +0.042 mV | -1.881 to +1.914 mV | 0 |
-| ss_cold | 1.0 V | +0.0367 mV | 55 | -0.043 to +0.048 mV | -1.891 to +1.909 mV | 0 |
-| ss_cold | 1.6 V | +0.0409 mV | 55 | -0.038 to +0.053 mV | -1.899 to +1.907 mV | 0 |
-| ff_cold | 0.2 V | -0.0476 mV | 10 | -0.058 to +0.056 mV | -1.884 to +1.908 mV | 0 |
-| ff_cold | 1.0 V | +0.0454 mV | 126 | -0.051 to +0.058 mV | -1.891 to +1.905 mV | 0 |
-| ff_cold | 1.6 V | +0.0485 mV | 126 | -0.047 to +0.061 mV | -1.896 to +1.904 mV | 0 |
+| tt | 0.2 V | -0.0669 mV | 176 | -0.063 to +0.053 mV | -1.947 to +2.087 mV | 0 |
+| tt | 1.0 V | -0.0565 mV | 176 | -0.053 to +0.060 mV | -1.957 to +2.080 mV | 0 |
+| tt | 1.6 V | +0.0530 mV | 73 | -0.047 to +0.065 mV | -1.964 to +2.077 mV | 0 |
+| ss_hot | 0.2 V | -0.0624 mV | 176 | -0.062 to +0.048 mV | -2.058 to +2.205 mV | 0 |
+| ss_hot | 1.0 V | -0.0482 mV | 176 | -0.048 to +0.058 mV | -2.072 to +2.195 mV | 0 |
+| ss_hot | 1.6 V | +0.0517 mV | 57 | -0.040 to +0.065 mV | -2.082 to +2.190 mV | 0 |
+| ss_cold | 0.2 V | -0.0600 mV | 176 | -0.059 to +0.046 mV | -1.908 to +2.050 mV | 0 |
+| ss_cold | 1.0 V | -0.0502 mV | 176 | -0.049 to +0.053 mV | -1.919 to +2.043 mV | 0 |
+| ss_cold | 1.6 V | +0.0469 mV | 57 | -0.043 to +0.058 mV | -1.927 to +2.041 mV | 0 |
+| ff_cold | 0.2 V | -0.0704 mV | 176 | -0.066 to +0.062 mV | -1.914 to +2.047 mV | 0 |
+| ff_cold | 1.0 V | -0.0626 mV | 176 | -0.058 to +0.064 mV | -1.921 to +2.043 mV | 0 |
+| ff_cold | 1.6 V | -0.0582 mV | 176 | -0.054 to +0.068 mV | -1.927 to +2.041 mV | 0 |
 
 Every sample met the specification's limit of -0.5 to 0.5 mV on the test-mode readback at every locked corner and input level (2400 readings).
-The worst readback error is +0.0485 mV, at ff_cold, 1.6 V in, sample 126.
+The worst readback error is -0.0704 mV, at ff_cold, 0.2 V in, sample 176.
 
 ![Readback error histograms](testmode_hist.png)
 
