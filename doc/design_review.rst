@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With the Miller currents entering at the cascode sources, the two non-dominant poles form a lightly damped pair near 100 MHz. Where the loop phase reaches -180 degrees the loop gain is about gm(pair device) / (gm(NMOS cascode) + gm(PMOS cascode)), about 0.7 with 20 uA cascodes, while the phase margin at the unity crossing still reads about 80 degrees.
      - high
      - Cascode branches at 50 uA and wide cascodes, so their summed gm is about four times that of one pair device. A gain-margin row of at least 10 dB with 5 pF and 30 pF.
-     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures with the extracted core are 72.7 degrees and 17.0 dB, both at ff_cold. Outside CI, the 10 mV step into 5 pF alone (``make review``, bench smallstep) overshoots by 0.87% at ff_cold and 0.02% at ss_hot, with no ringing.
+     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures with the extracted core are 72.8 degrees and 16.9 dB, both at ff_cold. Outside CI, the 10 mV step into 5 pF alone (``make review``, bench smallstep) overshoots by 0.85% at ff_cold and 0.02% at ss_hot, with no ringing.
    * - R2
      - With 50 uA sinks under a 60 uA tail, the rising edge at ss_hot slews at about 3 V/us and the sink that takes the whole tail cuts off its cascode.
      - medium
@@ -66,12 +66,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With the core extracted, the gain bench's device probes inside the core find no device, the runs are void and dc_gain has no value.
      - high
      - The gain bench probes only gb_out. Every margin moved to the headroom deck, which runs with ``--schematic`` outside CI.
-     - Row dc_gain met at every corner with the extracted core (96.0 dB at ss_hot, 0.3 V out), and the headroom record in ``doc/crossings.md``.
+     - Row dc_gain met at every corner with the extracted core (95.1 dB at ss_hot, 0.3 V out), and the headroom record in ``doc/crossings.md``.
    * - R9
      - A planted circuit fault in the drawn core's schematic never reaches the simulation, which uses the extracted netlist.
      - medium
      - The circuit fault that moves a model figure is planted in gb_bias, which stays schematic: the PMOS bias reference drawn at the tail's size (``tests/faults/tail_reference_size.patch``). Every ptail mirror then carries a sixth of its current, and the slew of both edges drops from about 5 to 0.8 V/us at ss_hot.
-     - Fault run of ``signoff run signoff/gigbuf.toml``: row settling moves from 0.348 us (met) to 1.87 us at ss_hot and is missed at three of the four corners. The model follows the fault (model_settling 3.2% at ss_hot with the fault in place), so the fault names the settling row.
+     - Fault run of ``signoff run signoff/gigbuf.toml``: row settling moves from 0.347 us (met) to 1.87 us at ss_hot and is missed at three of the four corners. The model follows the fault (model_settling 3.2% at ss_hot with the fault in place), so the fault names the settling row.
    * - R10
      - A model whose slew is fitted from the settle stimulus copies a wrong slew and meets its row on the same stimulus.
      - medium

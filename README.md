@@ -82,7 +82,7 @@ The open items, with their reasons, are listed in `signoff/pending`. The [datash
 
 ## Model
 
-`model/gigbuf.va` is a Verilog-A model of `gb_amp`, with the same pins, for records too long for transistors. `make model` compiles it with OpenVAF into `build/model/gigbuf.osdi`, and `model/gb_amp.spice` wraps it as a `gb_amp` subcircuit that takes its parameters from `.param model_...` lines, so any bench that includes `spice/gigbuf.spice` runs on it. The model is a transconductor into a dominant RC node, whose current saturates at the slew current of each edge, followed by a soft swing limit and an output resistance. The load stays in the bench, so rout with the load capacitance gives the second pole.
+`model/gigbuf.va` is a Verilog-A model of `gb_amp`, with the same pins, for records too long for transistors. `make model` compiles it with OpenVAF into `build/model/gigbuf.osdi`, and `model/gb_amp.spice` wraps it as a `gb_amp` subcircuit that takes its parameters from `.param model_...` lines, so any bench that includes `spice/gigbuf.spice` runs on it. The model is a transconductor into a dominant RC node, whose current saturates at the slew current of each edge, followed by a soft swing limit and an output resistance. The load stays in the bench, so rout with the load capacitance gives the second pole. With `en` low the model's output is at high impedance, it draws no supply current, and `ibias` sees a fixed 2 kOhm to vss in place of the short, so the off and leakage benches run on it (a test checks this). It has no wake time of its own.
 
 | Parameter | Meaning | Fitted from |
 |---|---|---|

@@ -134,7 +134,7 @@ The rest is sampling. With 30 samples a sigma is known to about 13% (one standar
 
 ## Small-step ringing
 
-The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossings.toml`, `make review`, extracted core) overshoots by 0.87% at ff_cold and 0.02% at ss_hot, on both edges, and settles to 0.1 mV in 67 ns and 128 ns. There is no ringing, which agrees with the gain margin of 17 dB at 5 pF.
+The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossings.toml`, `make review`, extracted core) overshoots by 0.85% at ff_cold and 0.02% at ss_hot, on both edges, and settles to 0.1 mV in 67 ns and 128 ns. There is no ringing, which agrees with the gain margin of 17 dB at 5 pF.
 
 ## Drawn core
 
