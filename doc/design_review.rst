@@ -83,7 +83,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - The swing limits come from an open-loop DC sweep of gb_amp with the tester load, the input overdriven by up to 100 mV either way around 1.0 V. The fit refuses a sweep whose ends are not flat.
      - Model bench at every corner in CI (vout_high_v and vout_low_v in its log), and ``tests/test_modelfit.py`` on a synthetic clipped transfer, an unclipped one and an inverted one.
    * - R12
-     - A pin pull-down like the one on ``swap`` (0.5/20 um, gate on vdd) carries 4 to 8 uA while its pin is high. Used for a power-down pin that is high while off, or left on ``swap`` held high while off, it draws 40 to 80 times the 0.1 uA budget, and a figure read from vdd alone never sees it.
+     - A pin pull-down like the one on ``swap`` (0.5/20 um, gate on vdd) carries 4 to 12 uA while its pin is high (4.4 uA at ss_hot to 12.0 uA at ff_cold). Used for a power-down pin that is high while off, or left on ``swap`` held high while off, it draws 40 to 80 times the 0.1 uA budget, and a figure read from vdd alone never sees it.
      - high
      - The pin is ``en``, active high, so its pull-down carries nothing while off. The ``swap`` pull-down is gated by ``offb`` and is off while the buffer is. The off-state figure adds the currents into vdd, ``en`` and ``swap``.
      - Row off_supply (bench ``off``, every corner): ``swap`` low and high, bench current on and off, 0.2, 1.0 and 1.6 V in. The planted fault ``tests/faults/swap_pull_always_on.patch`` (the ``swap`` pull-down gated by vdd) turns it from met (worst 2.3 nA, ss_hot, extracted core) to missed (12.0 uA at ff_cold).

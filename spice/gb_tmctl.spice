@@ -2,7 +2,7 @@
 
 .subckt gb_tmctl vdd vss swap en sw swb off offb
 
-* weak pull-downs, 4 to 8 uA with the pin high, so an open en means off and an open
+* weak pull-downs, 4 to 12 uA with the pin high, so an open en means off and an open
 * swap the normal mode. The swap pull-down is gated by offb, so that swap held high
 * draws nothing while the buffer is off.
 XMen_pull en vdd vss vss sg13_hv_nmos w=0.5u l=20u ng=1

@@ -39,7 +39,7 @@ With `swap` low the signal input drives the pair device whose drain feeds the ou
 
 ## Power-down
 
-A test bus is shared, so a buffer that is not selected must let go of the pad. With `en` low the buffer is off: `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off, `gb_out` pulls both output gates off, and `out` is at high impedance. The pin has a weak pull-down (4 to 8 uA while the pin is high), so an open pin means off. The `swap` pull-down is turned off with the buffer, so `swap` may be held high while off without drawing current, and the swap switches rest in the normal mode. The bench current keeps flowing into `ibias` while off and goes to vss through the short, so the die's bias spends its 10 uA whether the buffer is on or off.
+A test bus is shared, so a buffer that is not selected must let go of the pad. With `en` low the buffer is off: `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off, `gb_out` pulls both output gates off, and `out` is at high impedance. The pin has a weak pull-down (4 to 12 uA while the pin is high), so an open pin means off. The `swap` pull-down is turned off with the buffer, so `swap` may be held high while off without drawing current, and the swap switches rest in the normal mode. The bench current keeps flowing into `ibias` while off and goes to vss through the short, so the die's bias spends its 10 uA whether the buffer is on or off.
 
 When `en` rises, the bias lines come up from the bench current alone, and the output settles within 1 mV after the wake time given below. On the way the output travels well beyond its final level, so the tester must wait for the wake time before it reads.
 
