@@ -160,7 +160,7 @@ The enable pin `en` turns the buffer on. `gb_tmctl` buffers it into `off` and `o
 
 ### Keepers that did not hold an open pin
 
-The first cut gave both pins a keeper, a pull-down gated by the pin's own inverter, so that neither drew current in any state. With both pins open and the supply switched on at once (`tran ... uic` on the off bench's netlist at tt, schematic), `en` was lifted through the gate capacitance of its inverter's PMOS, settled at 1.70 V, and the buffer drew 386 uA. A keeper holds a pin low only if the pin starts low. Both pins now have plain weak pull-downs (0.5/20 um). With the pin high each draws 4.4 uA at ss_hot to 12.0 uA at ff_cold (operating point of the wake bench's circuit with both pins at vdd, the four corners, extracted core), and the one on `swap` is gated by `offb`, so it draws nothing while the buffer is off. The same open-pin run then gives 34 pA from vdd, with `en` at 0 V. With vdd ramped over 10 us instead, `en` peaks at 0.29 V and the buffer stays off. The pull-down on `en` draws its 4 to 12 uA from the pin's driver while the buffer is on, which is not counted in the supply current.
+The first cut gave both pins a keeper, a pull-down gated by the pin's own inverter, so that neither drew current in any state. With both pins open and the supply switched on at once (`tran ... uic` on the off bench's netlist at tt, extracted core), `en` was lifted through the gate capacitance of its inverter's PMOS, settled at 1.70 V, and the buffer drew 386 uA. A keeper holds a pin low only if the pin starts low. Both pins now have plain weak pull-downs (0.5/20 um). With the pin high each draws 4.4 uA at ss_hot to 12.0 uA at ff_cold (operating point of the wake bench's circuit with both pins at vdd, the four corners, extracted core), and the one on `swap` is gated by `offb`, so it draws nothing while the buffer is off. The same open-pin run then gives 34 pA from vdd, with `en` at 0 V. With vdd ramped over 10 us instead, `en` peaks at 0.29 V and the buffer stays off. The pull-down on `en` draws its 4 to 12 uA from the pin's driver while the buffer is on, which is not counted in the supply current.
 
 ### Off-state current read as the convergence shunt
 
