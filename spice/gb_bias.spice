@@ -14,7 +14,7 @@ XMpref ptail ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 * Every nsink leg is an eighth of a sink at the sinks' length, for a ratio that tracks.
 XMsink_p nsink ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 XMsink_c nsink ncas nsrep vss sg13_hv_nmos w=16u l=0.5u ng=2
-XMsink nsrep nsink vss vss sg13_hv_nmos w=80u l=10u ng=10
+XMsink nsrep nsink vss vss sg13_hv_nmos w=96u l=12u ng=12
 
 * NMOS cascode gate: a fifth of a cascode on a long device held in triode by the same
 * gate. The triode drop (0.29 to 0.34 V) sets the sinks' Vds and follows their Vdsat
@@ -25,12 +25,12 @@ XMncas_b nrep ncas vss vss sg13_hv_nmos w=6.5u l=6u ng=1
 
 * PMOS cascode gate: a fifth of a cascode on a mirror-length device in triode, whose
 * drop (0.37 to 0.44 V) sits across the mirror and its swap switch
-XMpcas_n pcas nsink vss vss sg13_hv_nmos w=80u l=10u ng=10
+XMpcas_n pcas nsink vss vss sg13_hv_nmos w=96u l=12u ng=12
 XMpcas pcas pcas prep vdd sg13_hv_pmos w=16u l=0.5u ng=2
 XMpcas_t prep pcas vdd vdd sg13_hv_pmos w=8u l=4u ng=1
 
 * translinear stack currents
-XMiabp iabp nsink vss vss sg13_hv_nmos w=80u l=10u ng=10
+XMiabp iabp nsink vss vss sg13_hv_nmos w=96u l=12u ng=12
 XMiabn iabn ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 
 * power-down: the bench current goes to vss, and every line to the rail that turns

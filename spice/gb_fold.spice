@@ -3,9 +3,9 @@
 .subckt gb_fold vss fold_a fold_b sw swb nsink ncas dion gn cn
 
 * folding sinks, 80 uA each (whole tail plus margin). W/L = 64 gives a Vdsat near 0.21 V
-* at 105 C. L is as short as the 0.75 mV offset sigma allows, to save area and nsink charge.
-XMsa fold_a nsink vss vss sg13_hv_nmos w=640u l=10u ng=80
-XMsb fold_b nsink vss vss sg13_hv_nmos w=640u l=10u ng=80
+* at 105 C. Long for matching and flicker, since the boost in gb_bias carries the wake.
+XMsa fold_a nsink vss vss sg13_hv_nmos w=768u l=12u ng=96
+XMsb fold_b nsink vss vss sg13_hv_nmos w=768u l=12u ng=96
 
 * swap switches at the cascode sources, about 140 Ohm, 7 mV at 50 uA
 XMsao cn swb fold_a vss sg13_hv_nmos w=20u l=0.5u ng=2
