@@ -2,12 +2,12 @@
 
 .subckt gb_amp vdd vss inp inm out ibias swap en
 
-xbias vdd vss ibias ptail pcas ncas nsink iabp iabn off offb gb_bias
-xtmctl vdd vss swap en sw swb off offb gb_tmctl
-xcore vdd vss inp inm sw swb ptail pcas fold_a fold_b dio gp cp gb_core
+xbias vdd vss ibias ptail pcas ncas nsink iabp iabn rdy off offb hold holdb gb_bias
+xtmctl vdd vss swap en rdy sw swb sela selab selb selbb off offb hold holdb gb_tmctl
+xcore vdd vss inp inm sw swb sela selab selb selbb ptail pcas fold_a fold_b dio gp cp gb_core
 xfold vss fold_a fold_b sw swb nsink ncas dion gn cn gb_fold
 xabctl vdd vss dio dion gp gn iabp iabn gb_abctl
-xout vdd vss gp gn cp cn out off offb gb_out
+xout vdd vss gp gn cp cn out hold holdb gb_out
 
 * estimated wire loads between blocks
 xw1 fold_a vss cparasitic c=40f
@@ -29,5 +29,12 @@ xw16 iabp vss cparasitic c=20f
 xw17 iabn vss cparasitic c=20f
 xw18 off vss cparasitic c=40f
 xw19 offb vss cparasitic c=40f
+xw20 rdy vss cparasitic c=20f
+xw21 hold vss cparasitic c=40f
+xw22 holdb vss cparasitic c=40f
+xw23 sela vss cparasitic c=40f
+xw24 selab vss cparasitic c=40f
+xw25 selb vss cparasitic c=40f
+xw26 selbb vss cparasitic c=40f
 
 .ends gb_amp

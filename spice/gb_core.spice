@@ -1,26 +1,26 @@
 * gigbuf input core: tail, pair, gate switches, load mirror and its swap switches
 
-.subckt gb_core vdd vss inp inm sw swb ptail pcas fold_a fold_b dio gp cp
+.subckt gb_core vdd vss inp inm sw swb sela selab selb selbb ptail pcas fold_a fold_b dio gp cp
 
 * tail, 60 uA at six times the bias diode, drawn as two ng=6 halves beside the PMOS gate switches
 XMtail tail ptail vdd vdd sg13_hv_pmos w=96u l=2u ng=12
 
 * input pair, 30 uA each, gm/Id about 11, WL = 240 um2 for 0.4 mV of offset sigma
 * drawn as four 40u ng=4 units each, ABBA over BAAB in the tail well (LVS merges the units)
-XMpa fold_a ga tail tail sg13_hv_pmos w=160u l=1.5u ng=16
-XMpb fold_b gb tail tail sg13_hv_pmos w=160u l=1.5u ng=16
+XMpa fold_a ga tail tail sg13_hv_pmos w=320u l=3u ng=32
+XMpb fold_b gb tail tail sg13_hv_pmos w=320u l=3u ng=32
 
-* gate switches, normal mode: inp to ga, inm to gb (780 Ohm at 1.6 V in, ss_hot)
-XMgan inp swb ga vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgap inp sw ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
-XMgbn inm swb gb vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgbp inm sw gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
-
-* gate switches, swapped: inp to gb, inm to ga
-XMgcn inp sw gb vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgcp inp swb gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
-XMgdn inm sw ga vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgdp inm swb ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
+* gate switches, a two-way selector on each pair gate (780 Ohm at 1.6 V in, ss_hot).
+* ga takes inm while sela is high, gb while selb is high, and both take inp while the
+* loop is held open, so that nothing the pair does reaches out.
+XMgan inp selab ga vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgap inp sela ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
+XMgdn inm sela ga vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgdp inm selab ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
+XMgbn inm selb gb vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgbp inm selbb gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
+XMgcn inp selbb gb vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMgcp inp selb gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
 
 * load mirror, 50 uA each, gates on the diode-side cascode drain. L sets its offset share,
 * W gives a Vdsat near 0.27 V at 105 C and at least 129 mV of margin at every corner
