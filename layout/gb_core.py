@@ -184,23 +184,23 @@ def label(net, metal, x, y):
 
 # devices
 
-pair_unit = device("pmosHV", "40u", "1.5u", 4)
-pair_dummy = device("pmosHV", "10u", "1.5u")
-mirror_unit = device("pmosHV", "20u", "4u", 2)
-mirror_dummy = device("pmosHV", "10u", "4u")
+pair_unit = device("pmosHV", "40u", "3u", 4)
+pair_dummy = device("pmosHV", "10u", "3u")
+mirror_unit = device("pmosHV", "28.5u", "4.275u", 3)
+mirror_dummy = device("pmosHV", "9.5u", "4.275u")
 tail_half = device("pmosHV", "48u", "2u", 6)
-gate_n = device("nmosHV", "10u", "0.5u", 2)
-gate_p = device("pmosHV", "12u", "0.5u", 2)
+gate_n = device("nmosHV", "15u", "0.5u", 2)
+gate_p = device("pmosHV", "16u", "0.5u", 2)
 mirror_switch = device("pmosHV", "20u", "0.5u", 2)
 cascode = device("pmosHV", "80u", "0.5u", 8)
 
 
-# pair, ABBA over BAAB in the tail well
+# pair, ABBAABBA over BAABBAAB in the tail well
 
-PAIR_ORDER = ["ABBA", "BAAB"]
-pair = [row([pair_dummy] + [pair_unit] * 4 + [pair_dummy], 2.0)]
+PAIR_ORDER = ["ABBAABBA", "BAABBAAB"]
+pair = [row([pair_dummy] + [pair_unit] * 8 + [pair_dummy], 2.0)]
 (ga_y, gb_y), above = channel(pair[0][1].activ.top, 2)
-pair.append(row([pair_dummy] + [pair_unit] * 4 + [pair_dummy], above))
+pair.append(row([pair_dummy] + [pair_unit] * 8 + [pair_dummy], above))
 pair_width = snap(pair[0][-1].activ.right - pair[0][0].activ.left) + 2.0
 pair_taps = [tap("ntap1", pair_width, 0.0), tap("ntap1", pair_width, pair[1][1].activ.top + 1.0)]
 
@@ -212,22 +212,22 @@ gate_nmos = row([gate_n] * 4, substrate.activ.top + 1.5)
 (ptail_y, sw_y, swb_y), above = channel(gate_nmos[0].activ.top, 3)
 gate_pmos = row([gate_p] * 4, above)
 tail = [Placed(tail_half, -6.0 - activ(tail_half).width(), above), Placed(tail_half, 6.0, above)]
+switch_top = max(placed.activ.top for placed in tail + gate_pmos)
 
 
 # cascodes and mirror switches
 
-casc_d, sad, sao, sbo, sbd, casc_o = row([cascode] + [mirror_switch] * 4 + [cascode], tail[0].activ.top + 3.0)
+casc_d, sad, sao, sbo, sbd, casc_o = row([cascode] + [mirror_switch] * 4 + [cascode], switch_top + 3.0)
 (pcas_y, sw2_y, swb2_y), above = channel(casc_d.activ.top, 3)
 
 
-# mirror, ABBA / BAAB / BAAB / ABBA with dummies
+# mirror, ABBAAB over BAABBA with dummies
 
-MIRROR_ORDER = ["ABBA", "BAAB", "BAAB", "ABBA"]
-mirror = [row([mirror_dummy] + [mirror_unit] * 4 + [mirror_dummy], above)]
-for spacing in (3.0, 1.6, 3.0):
-    mirror.append(row([mirror_dummy] + [mirror_unit] * 4 + [mirror_dummy], mirror[-1][1].activ.top + spacing))
+MIRROR_ORDER = ["ABBAAB", "BAABBA"]
+mirror = [row([mirror_dummy] + [mirror_unit] * 6 + [mirror_dummy], above)]
+mirror.append(row([mirror_dummy] + [mirror_unit] * 6 + [mirror_dummy], mirror[0][1].activ.top + 3.0))
 mirror_width = snap(mirror[0][-1].activ.right - mirror[0][0].activ.left)
-vdd_taps = [tap("ntap1", mirror_width, placed.activ.top + 1.0) for placed in (tail[0], mirror[0][1], mirror[2][1])]
+vdd_taps = [tap("ntap1", mirror_width, y + 1.0) for y in (switch_top, mirror[0][1].activ.top)]
 
 
 # wells, implant and thick oxide
@@ -328,13 +328,13 @@ for net, y_net in (("dio", dio), ("ma", ma), ("mb", ma), ("sw", sw2_y), ("swb", 
 
 # mirror wiring, unit gates on dio and dummies on vdd
 
-for placed, order, side in zip(mirror, MIRROR_ORDER, (-1, +1, -1, +1)):
+for placed, order, side in zip(mirror, MIRROR_ORDER, (-1, +1)):
     y = placed[0].activ.bottom
     units = placed[1:-1]
     a, b = halves(units, order)
     ma_y, vdd_row, mb_y = y + 1.5, y + 5.0, y + 8.5
-    track(ma_y, strap(a, (1,), ma_y) + [-MA_X])
-    track(mb_y, strap(b, (1,), mb_y) + [MA_X])
+    track(ma_y, strap(a, (1, 3), ma_y) + [-MA_X])
+    track(mb_y, strap(b, (1, 3), mb_y) + [MA_X])
     track(vdd_row, strap(units, (0, 2), vdd_row) + strap([placed[0], placed[-1]], (0, 1), vdd_row) + [-VDD_X, VDD_X])
     lines = [gate_line(unit, side) for unit in units]
     draw("Metal1", lines[0].left, lines[0].bottom, lines[-1].right, lines[-1].top)

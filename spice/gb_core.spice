@@ -5,28 +5,31 @@
 * tail, 60 uA at six times the bias diode, drawn as two ng=6 halves beside the PMOS gate switches
 XMtail tail ptail vdd vdd sg13_hv_pmos w=96u l=2u ng=12
 
-* input pair, 30 uA each, gm/Id about 11, WL = 240 um2 for 0.4 mV of offset sigma
-* drawn as four 40u ng=4 units each, ABBA over BAAB in the tail well (LVS merges the units)
-XMpa fold_a ga tail tail sg13_hv_pmos w=160u l=1.5u ng=16
-XMpb fold_b gb tail tail sg13_hv_pmos w=160u l=1.5u ng=16
+* input pair, 30 uA each, gm/Id about 11. WL = 960 um2, four times the first area at the
+* same W/L, because at 105 C its flicker set the input noise
+* drawn as eight 40u ng=4 units each, ABBAABBA over BAABBAAB in the tail well (LVS merges the units)
+XMpa fold_a ga tail tail sg13_hv_pmos w=320u l=3u ng=32
+XMpb fold_b gb tail tail sg13_hv_pmos w=320u l=3u ng=32
 
-* gate switches, normal mode: inp to ga, inm to gb (780 Ohm at 1.6 V in, ss_hot)
-XMgan inp swb ga vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgap inp sw ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
-XMgbn inm swb gb vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgbp inm sw gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
+* gate switches, normal mode: inp to ga, inm to gb (550 Ohm at 1.6 V in, ss_hot). With 2.6 pF
+* of pair gate behind them, this keeps the gate pole above 24 times the unity-gain frequency.
+XMgan inp swb ga vss sg13_hv_nmos w=15u l=0.5u ng=2
+XMgap inp sw ga vdd sg13_hv_pmos w=16u l=0.5u ng=2
+XMgbn inm swb gb vss sg13_hv_nmos w=15u l=0.5u ng=2
+XMgbp inm sw gb vdd sg13_hv_pmos w=16u l=0.5u ng=2
 
 * gate switches, swapped: inp to gb, inm to ga
-XMgcn inp sw gb vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgcp inp swb gb vdd sg13_hv_pmos w=12u l=0.5u ng=2
-XMgdn inm sw ga vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMgdp inm swb ga vdd sg13_hv_pmos w=12u l=0.5u ng=2
+XMgcn inp sw gb vss sg13_hv_nmos w=15u l=0.5u ng=2
+XMgcp inp swb gb vdd sg13_hv_pmos w=16u l=0.5u ng=2
+XMgdn inm sw ga vss sg13_hv_nmos w=15u l=0.5u ng=2
+XMgdp inm swb ga vdd sg13_hv_pmos w=16u l=0.5u ng=2
 
-* load mirror, 50 uA each, gates on the diode-side cascode drain. L sets its offset share,
-* W gives a Vdsat near 0.27 V at 105 C and at least 129 mV of margin at every corner
-* drawn as eight 20u ng=2 units each over four rows (ABBA, BAAB, BAAB, ABBA)
-XMma ma dio vdd vdd sg13_hv_pmos w=160u l=4u ng=16
-XMmb mb dio vdd vdd sg13_hv_pmos w=160u l=4u ng=16
+* load mirror, 50 uA each, gates on the diode-side cascode drain. W/L = 40 gives a Vdsat near
+* 0.27 V at 105 C and at least 129 mV of margin at every corner. The area is as large as the
+* phase margin allows (60 deg at ff_cold, 30 pF), for flicker.
+* drawn as six 28.5u ng=3 units each, ABBAAB over BAABBA
+XMma ma dio vdd vdd sg13_hv_pmos w=171u l=4.275u ng=18
+XMmb mb dio vdd vdd sg13_hv_pmos w=171u l=4.275u ng=18
 
 * mirror swap switches at the cascode sources, 17 to 20 mV at 50 uA
 XMsad cpd sw ma vdd sg13_hv_pmos w=20u l=0.5u ng=2

@@ -8,9 +8,9 @@
 XMop out gp vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMon out gn vss vss sg13_hv_nmos w=100u l=0.5u ng=10
 
-* cascode Miller capacitors, 5.2 pF each, bottom plate on the output
-XCmp cp out cap_cmim w=59u l=59u
-XCmn cn out cap_cmim w=59u l=59u
+* cascode Miller capacitors, 4.2 pF each, bottom plate on the output
+XCmp cp out cap_cmim w=53u l=53u
+XCmn cn out cap_cmim w=53u l=53u
 
 * power-down pulls, both output devices off and out at high impedance. Small, so
 * they add only a few fF to the output gates.
