@@ -8,12 +8,14 @@
 XMop out gp vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4
 XMon out gn vss vss sg13_hv_nmos w=100u l=0.5u ng=10
 
-* cascode Miller capacitors, 5.2 pF each, bottom plate on the output
-XCmp cp out cap_cmim w=59u l=59u
-XCmn cn out cap_cmim w=59u l=59u
+* cascode Miller capacitors, 4.2 pF each, bottom plate on the output
+XCmp cp out cap_cmim w=53u l=53u
+XCmn cn out cap_cmim w=53u l=53u
 
 * hold pulls, both output devices off and out at high impedance while off and until the
-* sinks are ready. Small, so they add only a few fF to the output gates.
+* sinks are ready. Small, so they add only a few fF to the output gates. gn carries about
+* twice the capacitance of gp, so its pull is twice as wide and both devices turn off
+* together, where a gn pull like gp's let out dip by 13 mV at power-down.
 XMhold_gp gp holdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMhold_gn gn hold vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 
