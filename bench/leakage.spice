@@ -17,8 +17,10 @@ ren ensrc en 1k
 xdut vdd vss in out ibias swap en gigbuf
 vforce out 0 {level + top*vdd}
 
-* lighter shunt, as in the off bench, so that it adds no current of its own to out
-.options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-12
+* Lighter shunt than in the other benches, so that it adds almost no current of its own
+* to out (17 pA at 1.65 V). At 1e-12 S, as in the off bench, the operating point at
+* ff_cold failed every way ngspice tries it, for one of the three levels.
+.options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-11 itl1=500 itl2=200
 .control
 set num_threads=1
 save i(vforce)

@@ -97,7 +97,8 @@ def characterise(amplifier, folder):
 
 def fit(reference, header, folder, osdi):
     """Model parameters from the reference runs. Slew and sharpness of each edge are then set so
-    that the model's own run of the fitting step gives the reference's slew and settling."""
+    that the model's own run of the fitting step reaches 80 % of each edge and settles when the
+    reference does."""
     loop, measured, edges = characterise(reference, folder)
 
     def model_step(parameters):
@@ -108,11 +109,15 @@ def fit(reference, header, folder, osdi):
     def slewed(sharp_rise, sharp_fall):
         shaped = replace(measured, sharp_rise=sharp_rise, sharp_fall=sharp_fall)
 
-        def slew_of(rise, fall):
+        # The pair's common source couples a falling input into the feedback gate, so the
+        # transistors' falling edge starts with a jump of 0.2 to 0.4 V. Matching the time to
+        # 80 % rather than the 20-80 % slope carries that head start into the model.
+        def pace_of(rise, fall):
             model = model_step(replace(shaped, slew_rise=rise, slew_fall=fall))
-            return model.rise.slew, model.fall.slew
+            return 1 / model.rise.arrival, 1 / model.fall.arrival
 
-        rise, fall = modelfit.refine_slew(slew_of, measured.slew_rise, measured.slew_fall, SLEW_PASSES)
+        rise, fall = modelfit.refine_slew(pace_of, measured.slew_rise, measured.slew_fall, SLEW_PASSES,
+                                          target=(1 / edges.rise.arrival, 1 / edges.fall.arrival))
         return replace(shaped, slew_rise=rise, slew_fall=fall)
 
     def settle_of(sharp_rise, sharp_fall):

@@ -28,7 +28,9 @@ vload load 0 1.65
 
 * The shunt is a hundred times lighter than in the other benches, because 1e-10 S on
 * every inner node of the devices at vdd adds some 50 nA to the very current we measure.
-.options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-12
+* With the Schmitt input and the ready logic, the operating point at ff_cold needs more
+* Newton iterations than the default 100, or it falls back to a transient that fails.
+.options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-12 itl1=500 itl2=200
 .control
 set num_threads=1
 save i(vdd) i(ven) i(vswap) i(vbench)

@@ -209,7 +209,8 @@ pair_taps = [tap("ntap1", pair_width, 0.0), tap("ntap1", pair_width, pair[1][1].
 
 substrate = tap("ptap1", 12.0, pair_taps[1].activ.top + 2.0)
 gate_nmos = row([gate_n] * 4, substrate.activ.top + 1.5)
-(ptail_y, sw_y, swb_y), above = channel(gate_nmos[0].activ.top, 3)
+(ptail_y, *select_y), above = channel(gate_nmos[0].activ.top, 5)
+SELECT = dict(zip(("sela", "selab", "selb", "selbb"), select_y))
 gate_pmos = row([gate_p] * 4, above)
 tail = [Placed(tail_half, -6.0 - activ(tail_half).width(), above), Placed(tail_half, 6.0, above)]
 switch_top = max(placed.activ.top for placed in tail + gate_pmos)
@@ -248,7 +249,7 @@ draw("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
 # Each riser x sits between source/drain strips, so its Via2 never lands on a strap's Via1.
 VDD_X, TAIL_X, FOLD_X, SW_X = 21.7, 19.3, 15.3, 5.4
 GA_X, IN_X, MA_X, DIO_X = 3.4, 0.84, 2.56, -9.48
-rise = {net: [] for net in ("vdd", "tail", "fold_a", "fold_b", "ga", "gb", "inp", "inm", "sw", "swb", "ma", "mb", "dio")}
+rise = {net: [] for net in ("vdd", "tail", "fold_a", "fold_b", "ga", "gb", "inp", "inm", "ma", "mb", "dio")}
 land = {"vdd": [t.activ.center().y for t in vdd_taps], "tail": [t.activ.center().y for t in pair_taps], "dio": []}
 
 
@@ -278,8 +279,9 @@ rise["gb"].append(gb_y)
 
 # gate switch wiring, ga on the left and gb on the right
 
-gate_tabs = {"ptail": [], "sw": [], "swb": []}
-for devices, gates, side in ((gate_nmos, ["sw", "swb", "swb", "sw"], +1), (gate_pmos, ["swb", "sw", "sw", "swb"], -1)):
+gate_tabs = {"ptail": [], "sela": [], "selab": [], "selb": [], "selbb": []}
+for devices, gates, side in ((gate_nmos, ["sela", "selab", "selb", "selbb"], +1),
+                             (gate_pmos, ["selab", "sela", "selbb", "selb"], -1)):
     y = devices[0].activ.bottom
     ga, inp, inm = y + 1.0, y + 2.5, y + 4.0
     track(ga, strap(devices[:2], (1,), ga) + [-GA_X])
@@ -289,7 +291,7 @@ for devices, gates, side in ((gate_nmos, ["sw", "swb", "swb", "sw"], +1), (gate_
     for net, y_net in (("ga", ga), ("gb", ga), ("inp", inp), ("inm", inm)):
         rise[net].append(y_net)
     for placed, gate in zip(devices, gates):
-        gate_tabs[gate].append(tab(gate_line(placed, side), side > 0, sw_y if gate == "sw" else swb_y))
+        gate_tabs[gate].append(tab(gate_line(placed, side), side > 0, SELECT[gate]))
 for placed in tail:
     gate_tabs["ptail"].append(tab(gate_line(placed, -1), False, ptail_y))
 y = tail[0].activ.bottom
@@ -298,12 +300,12 @@ track(tail_y, strap(tail[:1], (1, 3, 5), tail_y) + [-TAIL_X])
 track(tail_y, strap(tail[1:], (1, 3, 5), tail_y) + [TAIL_X])
 track(vdd_y, strap(tail, (0, 2, 4, 6), vdd_y) + [-VDD_X, VDD_X])
 track(ptail_y, gate_tabs["ptail"])
-track(sw_y, gate_tabs["sw"] + [-SW_X])
-track(swb_y, gate_tabs["swb"] + [SW_X])
+select_x = {}
+for net, y_net in SELECT.items():
+    track(y_net, gate_tabs[net])
+    select_x[net] = min(gate_tabs[net])
 rise["tail"].append(tail_y)
 rise["vdd"].append(vdd_y)
-rise["sw"].append(sw_y)
-rise["swb"].append(swb_y)
 
 
 # cascode and mirror switch wiring
@@ -322,7 +324,7 @@ for placed, gate in zip((casc_d, sad, sao, sbo, sbd, casc_o), ("pcas", "sw", "sw
 track(pcas_y, gate_tabs["pcas"])
 track(sw2_y, gate_tabs["sw"] + [-SW_X])
 track(swb2_y, gate_tabs["swb"] + [SW_X])
-for net, y_net in (("dio", dio), ("ma", ma), ("mb", ma), ("sw", sw2_y), ("swb", swb2_y)):
+for net, y_net in (("dio", dio), ("ma", ma), ("mb", ma)):
     rise[net].append(y_net)
 
 
@@ -349,7 +351,7 @@ for placed, order, side in zip(mirror, MIRROR_ORDER, (-1, +1)):
 # risers
 
 for net, x in (("vdd", -VDD_X), ("vdd", VDD_X), ("tail", -TAIL_X), ("tail", TAIL_X), ("fold_a", -FOLD_X), ("fold_b", FOLD_X),
-               ("ga", -GA_X), ("gb", GA_X), ("inp", -IN_X), ("inm", IN_X), ("sw", -SW_X), ("swb", SW_X),
+               ("ga", -GA_X), ("gb", GA_X), ("inp", -IN_X), ("inm", IN_X),
                ("ma", -MA_X), ("mb", MA_X), ("dio", DIO_X)):
     riser(x, rise[net], land.get(net, ()))
 
@@ -362,8 +364,10 @@ label("vss", "Metal1", 0.0, supply.center().y)
 label("vdd", "Metal2", 0.0, vdd_y)
 label("inp", "Metal2", gate_nmos[1].x(2), gate_nmos[1].activ.bottom + 2.5)
 label("inm", "Metal2", gate_nmos[0].x(2), gate_nmos[0].activ.bottom + 4.0)
-label("sw", "Metal2", -SW_X, sw_y)
-label("swb", "Metal2", SW_X, swb_y)
+label("sw", "Metal2", -SW_X, sw2_y)
+label("swb", "Metal2", SW_X, swb2_y)
+for net, y_net in SELECT.items():
+    label(net, "Metal2", select_x[net], y_net)
 label("ptail", "Metal2", 0.0, ptail_y)
 label("pcas", "Metal2", 0.0, pcas_y)
 label("fold_a", "Metal2", -FOLD_X, pair[0][0].activ.bottom + 1.5)

@@ -211,15 +211,17 @@ def supply(vdd_current, bias_voltage, bias_current):
     return vdd_current, bias_voltage / bias_current
 
 
-def refine_slew(simulate, rise, fall, passes, tolerance=0.005):
-    """Slew parameters for which the model's step gives the transistors' 20-80 % slew.
+def refine_slew(simulate, rise, fall, passes, tolerance=0.005, target=None):
+    """Slew parameters for which the model's step gives the transistors' figure of each edge.
 
-    simulate(rise, fall) runs the model on the fitting step and returns its
-    measured (rise, fall). The measured slope lags the parameter because the
+    simulate(rise, fall) runs the model on the fitting step and returns a
+    (rise, fall) figure that grows in proportion to the slew, such as the 20-80 %
+    slope or the inverse of the time to 80 %. target is the transistors' figure,
+    by default (rise, fall) themselves. The figure lags the parameter because the
     edge starts and ends in the linear region, so each pass scales the
     parameters by the remaining ratio.
     """
-    target = (rise, fall)
+    target = (rise, fall) if target is None else tuple(target)
     parameters = (rise, fall)
     for _ in range(passes):
         measured = simulate(*parameters)
@@ -229,8 +231,8 @@ def refine_slew(simulate, rise, fall, passes, tolerance=0.005):
         parameters = tuple(value * ratio for value, ratio in zip(parameters, ratios))
     measured = simulate(*parameters)
     if any(abs(want / got - 1) > tolerance for want, got in zip(target, measured)):
-        raise FitError(f"the model's slew is still {measured[0] * 1e-6:.4g} and {measured[1] * 1e-6:.4g} V/us "
-                       f"against {rise * 1e-6:.4g} and {fall * 1e-6:.4g} after {passes} passes")
+        raise FitError(f"the model's edges still give {measured[0]:.4g} and {measured[1]:.4g} "
+                       f"against {target[0]:.4g} and {target[1]:.4g} after {passes} passes")
     return parameters
 
 

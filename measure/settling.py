@@ -24,6 +24,7 @@ class Edge:
     start: float
     settle: float
     slew: float
+    arrival: float
 
 
 @dataclass(frozen=True)
@@ -147,7 +148,7 @@ def settle_edge(name, time, source, output, start, arrival, end, step, tolerance
     if high <= low:
         raise SettlingError(f"the {name} edge is too fast for its samples to give a slew rate")
     slew = (SLEW_TO - SLEW_FROM) * abs(moved) / (high - low)
-    return Edge(start=t_start, settle=settled_at - t_start, slew=slew)
+    return Edge(start=t_start, settle=settled_at - t_start, slew=slew, arrival=high - t_start)
 
 
 def last_exit(what, time, output, final, start, end, span_start, tolerance):
