@@ -16,6 +16,10 @@ CROSSINGS = ["ss_cold_typ", "ff_hot", "ss_hot_bcs", "ff_cold_wcs"]
 HEADROOM_OUT = ["0.2", "0.3", "1.0", "1.6"]
 HEADROOM_MIN = 0.100
 OUT_NMOS_MIN_LOW = 0.050
+HYSTERESIS_MIN = 0.3
+SUPPLY_PEAK_MAX = 2.0
+HELD_MAX_MV = 1.0
+EXCURSION_MAX_MV = 30.0
 
 # block, its shortest bench
 BENCHES = [
@@ -100,6 +104,65 @@ def headroom_section(lines):
     return met
 
 
+def run_figures(bench, corner):
+    log = ROOT / f"build/signoff/crossings.sim.{bench}/spec/{bench}/{corner}/run.log"
+    try:
+        return figures(log.read_text())
+    except (OSError, FigureError) as error:
+        raise RuntimeError(f"{log}: {error}") from None
+
+
+def wake_section(lines):
+    """The en thresholds and a bench current that arrives late, at every corner and crossing."""
+    corners = LOCKED + CROSSINGS
+    lines += ["## Enable input and a late bench current", "",
+              f"`signoff sim {CONFIG} hysteresis --corner C` ramps `en` up and down over 20 us each with 1.0 V in. "
+              "The thresholds are the `en` levels where `off` crosses half the supply, and the supply peak is "
+              "the largest supply current over both ramps against the on-state current. "
+              f"`signoff sim {CONFIG} latebias --corner C` raises `en` with no bench current, which arrives "
+              "5 us later. Until then `out` must stay where the load holds it. The wake then counts from the "
+              "arrival of the bench current. Both run with the extracted core. A figure outside its budget is "
+              f"marked with an asterisk (hysteresis at least {HYSTERESIS_MIN} V, supply peak at most "
+              f"{SUPPLY_PEAK_MAX} times the on-state current, `out` held within {HELD_MAX_MV} mV, excursion "
+              f"at most {EXCURSION_MAX_MV} mV).", "",
+              "| Corner | en rising (V) | en falling (V) | Hysteresis (V) | Supply peak / on | Held (mV) "
+              "| Ready after (us) | Wake (us) | Excursion (mV) | Error at 10 us (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    failures = []
+    met = True
+    for bench in ("hysteresis", "latebias"):
+        command, result, _ = simulate(bench, ",".join(corners))
+        if result.returncode != 0:
+            failures.append(f"- `{command}` failed: {' '.join(result.stderr.split())[-300:]}")
+    for corner in corners:
+        try:
+            edge = run_figures("hysteresis", corner)
+            late = run_figures("latebias", corner)
+            checks = [
+                (edge["hysteresis_v"], edge["hysteresis_v"] >= HYSTERESIS_MIN, 2),
+                (edge["supply_peak_ua"] / edge["supply_on_ua"],
+                 edge["supply_peak_ua"] <= SUPPLY_PEAK_MAX * edge["supply_on_ua"], 2),
+                (late["held_error_mv"], late["held_error_mv"] <= HELD_MAX_MV, 3),
+                (late["late_excursion_mv"], late["late_excursion_mv"] <= EXCURSION_MAX_MV, 1),
+            ]
+        except (RuntimeError, KeyError) as error:
+            failures.append(f"- {corner}: {error}")
+            met = False
+            continue
+        cells = []
+        for value, good, digits in checks:
+            met = met and good
+            cells.append(f"{value:.{digits}f}{'' if good else '*'}")
+        lines.append(f"| {corner} | {edge['rising_v']:.2f} | {edge['falling_v']:.2f} | {cells[0]} | {cells[1]} "
+                     f"| {cells[2]} | {late['ready_after_us']:.2f} | {late['late_wake_us']:.2f} | {cells[3]} "
+                     f"| {late['late_error_mv']:.3f} |")
+    lines += [""] + failures + ([""] if failures else [])
+    met = met and not failures
+    lines.append("Every figure is within its budget." if met else "A budget is missed where a figure is marked.")
+    lines.append("")
+    return met
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "doc/crossings.md")
@@ -140,9 +203,12 @@ def main():
     lines.append(f"{missed} row figures missed and {len(errors)} runs failed at the crossings.")
     lines.append("")
 
+    wake_met = wake_section(lines)
     headroom_met = headroom_section(lines)
     arguments.out.write_text("\n".join(lines) + "\n")
-    print(f"wrote {arguments.out}: {missed} missed, {len(errors)} failed, headroom {'met' if headroom_met else 'missed'}")
+    print(f"wrote {arguments.out}: {missed} missed, {len(errors)} failed, "
+          f"enable and late bench current {'met' if wake_met else 'missed'}, "
+          f"headroom {'met' if headroom_met else 'missed'}")
     return 0
 
 

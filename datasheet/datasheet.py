@@ -41,7 +41,7 @@ MODES = {0: "normal", 1: "swapped"}
 # printed points against the raw file's curve
 PSRR_AGREEMENT_DB = 0.05
 
-POWER_DOWN_ROWS = ("off_supply", "off_leakage", "wake")
+POWER_DOWN_ROWS = ("off_supply", "off_leakage", "wake", "wake_excursion")
 
 # figures that sign-off benches print beside their rows: bench, log, figure, name, condition, unit
 FURTHER = [
@@ -392,6 +392,14 @@ def curves(buffer, sweep, offset, rejection, corner_names, out):
                     "Supply rejection", f"PSRR from vdd to `out` at every corner, normal mode solid and swapped mode "
                     f"dashed, with the {run.netlist} and the other five blocks as schematics, from `{run.command}`.")
 
+    wake = summary_of(buffer, "wake")
+    made["wake"] = (plots.wake_curve(spec / "wake" / "tt" / "wake.raw", out / "datasheet_wake.png",
+                                     f"Wake bench at tt, {netlist}, {buffer.run.command}"),
+                    "Wake", f"`out` and the `en` source through each wake of the wake bench at tt, with the "
+                    f"{netlist}, from {command}: fast edges at 0.2 V and 1.6 V in and the 20 us ramp at 1.0 V "
+                    f"in, each from 0.5 us before `out` leaves the load's level. The longest wake over every "
+                    f"corner is {number(wake.worst.value, 3)} us ({wake.worst.where}).")
+
     model = spec / "model" / slowest
     made["model"] = (plots.model_against_transistors(model / "transistors/settle.raw", model / "model/settle.raw",
                                                      out / "datasheet_model.png",
@@ -542,7 +550,7 @@ def rejection_section(context):
 def power_down_section(context):
     buffer, corner_names = context["buffer"], context["corner_names"]
     summaries = [summary_of(buffer, name) for name in POWER_DOWN_ROWS]
-    wake = summaries[-1]
+    wake, excursion = summary_of(buffer, "wake"), summary_of(buffer, "wake_excursion")
     lines = [
         "## Power-down",
         "",
@@ -554,10 +562,17 @@ def power_down_section(context):
         "test-mode switches rest in the normal mode whatever `swap` does. The `swap` pull-down is turned off "
         "then, so `swap` held high draws nothing (it is counted below), and an open `swap` pin may float.",
         "",
-        "When `en` rises, the bias lines restart from their rails and `out` returns to the input. The wake time "
-        "runs from the start of the `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final "
-        f"value, with 1.0 V in and the tester load. It is longest at {wake.worst.where}, "
-        f"{number(wake.worst.value, 3)} us.",
+        "`en` enters through a Schmitt trigger, so an edge of any speed switches the buffer once. When it rises, "
+        "the bias lines come up first while `out` stays at high impedance and both pair gates take `in`. Once "
+        "the folding sinks carry 6/7 of their working current, a ready signal releases the output and closes the "
+        "loop, and `out` moves from where the load holds it to the input. Without the bench current the buffer "
+        "stays at high impedance. The wake time runs from the start of a fast `en` edge (2 ns, through 1 kOhm) "
+        "until `out` stays within 1 mV of its final value, at 0.2 and 1.6 V in, after 10 us off and after a "
+        f"50 ns off pulse, with the tester load. It is longest at {wake.worst.where}, "
+        f"{number(wake.worst.value, 3)} us. On the way `out` goes at most {number(excursion.worst.value, 3)} mV "
+        "beyond the span between the load's 1.65 V and its final level "
+        f"({excursion.worst.where}), over those wakes, a 20 us `en` ramp at 1.0 V in and the power-downs "
+        "between them.",
         "",
         "Each value below is the worst at its corner, from "
         f"`{buffer.run.command}` with the {buffer.run.netlist}. These limits are the project's own, since the "
@@ -721,7 +736,7 @@ def not_covered(buffer, crossings):
         "the datasheet's own sweep. Corners beyond the four locked ones were run only for the Range crossings "
         "record. The supply rejection has no row and was run at 1.0 V in only, with the extracted core. The "
         "power-down rows hold the project's own limits, as the specification does not state the power-down.")
-    benches = [summary_of(buffer, name).row.bench for name in POWER_DOWN_ROWS]
+    benches = list(dict.fromkeys(summary_of(buffer, name).row.bench for name in POWER_DOWN_ROWS))
     absent = [f"`{bench}`" for bench in benches if bench not in crossings["benches"]]
     if absent:
         names = " and ".join([", ".join(absent[:-1]), absent[-1]] if len(absent) > 1 else absent)
@@ -744,6 +759,7 @@ def document(context):
     for key in ("step", "loopgain", "noise", "offset", "model"):
         lines += image(context["made"], key)
     lines += power_down_section(context)
+    lines += image(context["made"], "wake")
     lines += testmode_section(context["testmode"])
     lines += core_section(context["core"], context["core_report"])
     lines += crossings_section(context["crossings"], context["corner_names"])

@@ -9,13 +9,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from datasheet.records import InputError  # noqa: E402
-from measure import rawfile, settling  # noqa: E402
+from measure import rawfile, settling, wake  # noqa: E402
 from measure.figures import FigureError, figures  # noqa: E402
 
 DPI = 72
 # windows after each source edge, in seconds
 EDGE_WINDOW = 0.7e-6
 SETTLE_BAND = 1e-3
+# wake curves, from just before out leaves the load's level
+WAKE_LEAD = 0.5e-6
+WAKE_WINDOW = 2.5e-6
 
 
 def read(path, traces):
@@ -69,6 +72,46 @@ def step_response(records, path, title):
     axes[0, 0].set_ylabel("V")
     axes[1, 0].set_ylabel("out - final (mV)")
     axes[0, 1].legend(fontsize=7, loc="upper right")
+    figure.suptitle(title, fontsize=9)
+    return save(figure, path)
+
+
+def wake_curve(raw, path, title):
+    """out and the en source through the first fast wake at each input level and the slow one."""
+    waves = read(raw, ["v(ensrc)", "v(out)", "v(load)"])
+    if "time" not in waves:
+        raise InputError(f"{raw}: not a transient, it has no time axis")
+    time, enable, output, load = waves["time"], waves["v(ensrc)"], waves["v(out)"], waves["v(load)"]
+    try:
+        edges = [edge for edge in wake.find_edges(enable) if edge.rising]
+    except settling.SettlingError as error:
+        raise InputError(f"{raw}: {error}") from None
+    shown = {}
+    for number, edge in enumerate(edges):
+        end = edges[number + 1].start if number + 1 < len(edges) else time.size - 1
+        final = output[end]
+        label = f"{final:.1f} V in" + (", slow en" if time[edge.arrival] - time[edge.start] > wake.FAST_EDGE else "")
+        if label in shown:
+            continue
+        moved = np.flatnonzero(np.abs(output[edge.start:end] - load[edge.start]) > 1e-3)
+        if moved.size == 0:
+            raise InputError(f"{raw}: out never leaves the load's level after the en edge at "
+                             f"{time[edge.start] * 1e6:.4g} us")
+        shown[label] = time[edge.start + moved[0]] - WAKE_LEAD
+    if not shown:
+        raise InputError(f"{raw}: en never rises")
+
+    figure, axes = plt.subplots(1, len(shown), figsize=(7.5, 2.8), sharey=True, squeeze=False)
+    for axis, (label, start) in zip(axes[0], shown.items()):
+        window = (time >= start) & (time <= start + WAKE_WINDOW)
+        axis.plot((time[window] - start) * 1e6, output[window], label="out")
+        axis.plot((time[window] - start) * 1e6, enable[window] / 2, color="0.6", linestyle="--", linewidth=0.8,
+                  label="en source / 2")
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("us")
+        axis.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("V")
+    axes[0, -1].legend(fontsize=7, loc="upper right")
     figure.suptitle(title, fontsize=9)
     return save(figure, path)
 

@@ -271,7 +271,7 @@ def test_own_rows_follow_the_limits_and_are_marked(tmp_path):
     assert [corner["name"] for corner in corners] == CORNERS
     assert [(row.name, row.own) for row in found] == [
         ("dc_gain", False), ("settling", False), ("offset_3sigma", False), ("noise_10k", False),
-        ("off_supply", True), ("off_leakage", True), ("wake", True)]
+        ("off_supply", True), ("off_leakage", True), ("wake", True), ("wake_excursion", True)]
     assert records.read_configuration(tmp_path, "datasheet.toml") == (corners, found)
 
 
@@ -360,7 +360,7 @@ def test_generator_names_a_missing_input(project, capsys, missing, message):
 
 
 # power-down rows
-def power_down_source(names=("off_supply", "off_leakage", "wake")):
+def power_down_source(names=("off_supply", "off_leakage", "wake", "wake_excursion")):
     _, found = records.read_configuration(ROOT, "tests/cases/datasheet_power_down.toml")
     values = records.read_values(CASES / "datasheet_power_down.csv")
     mine = [records.summarise(row, values, CORNERS) for row in found if row.name in names]
@@ -375,18 +375,20 @@ def test_power_down_table():
     lines = datasheet.power_down_section({"buffer": source, "corner_names": CORNERS})
 
     start = lines.index("| Parameter | tt | ss | ss_hot | Unit | Limit | Status |")
-    assert lines[start + 2:start + 5] == [
+    assert lines[start + 2:start + 6] == [
         "| Powered down, supply current (`off_supply`) | 0.012 | 0.0081 | 0.31 | uA | at most 1 | met |",
         "| Powered down, current into out (`off_leakage`) | 0.9 | 0.52 | 12.5 | nA | at most 100 | met |",
         "| Wake from en rising (`wake`) | 4.2 | 6.81 | 5.5 | us | at most 10 | met |",
+        "| Output beyond its span on the way (`wake_excursion`) | 3.1 | 2.2 | 8.4 | mV | at most 100 | met |",
     ]
     assert any("It is longest at ss, 6.81 us." in line for line in lines)
+    assert any("at most 8.4 mV beyond" in line and "(ss_hot)" in line for line in lines)
     assert any("`signoff run signoff/buffer.toml` with the extracted core" in line for line in lines)
 
 
 def test_own_limit_is_marked_in_the_characteristics():
     source = power_down_source()
-    wake = source.summaries[-1]
+    wake = datasheet.summary_of(source, "wake")
 
     cells = datasheet.table_line(wake, source, CORNERS).strip("| ").split(" | ")
 

@@ -1,4 +1,4 @@
-# datasheet case: three rows of the project's own beside the case limits
+# datasheet case: four rows of the project's own beside the case limits
 include = "tests/cases/datasheet_limits.toml"
 
 [[spec]]
@@ -21,3 +21,10 @@ about = "Wake from en rising"
 figure = "wake.wake_us"
 max = 10.0
 unit = "us"
+
+[[spec]]
+name = "wake_excursion"
+about = "Output beyond its span on the way"
+figure = "wake.wake_excursion_mv"
+max = 100.0
+unit = "mV"

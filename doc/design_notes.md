@@ -138,7 +138,7 @@ The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossin
 
 ## Drawn core
 
-The core is drawn by `layout/gb_core.py` with the kit's PCells, 51.1 by 114.9 um (5871 um2). The pair is four 40 um units a side, ABBA over BAAB in its own well, and the mirror eight 20 um units a side over four rows, both with dummies at the row ends. Magic's extraction counts every gate's area as a capacitor from poly to the well as well, which the transistor model already holds, so the extracted netlist carries about 265 fF more than the wiring (160 fF from dio to vdd, 35 fF from each pair gate to tail). We keep it, because it errs on the slow side.
+The first core was drawn by `layout/gb_core.py` with the kit's PCells, 51.1 by 114.9 um (5871 um2), with the pair four 40 um units a side, ABBA over BAAB in its own well, and the mirror eight 20 um units a side over four rows, both with dummies at the row ends. The redraw for the larger pair is described under "Larger pair and mirror". Magic's extraction counts every gate's area as a capacitor from poly to the well as well, which the transistor model already holds, so the extracted netlist carries about 265 fF more than the wiring (160 fF from dio to vdd, 35 fF from each pair gate to tail). We keep it, because it errs on the slow side.
 
 ## Model leaving slew too gently
 
@@ -174,4 +174,66 @@ A leakage bench that stepped `out` from 0 to 1.65 V and then to vdd in one trans
 
 The plan expected 70 to 100 pF on the nsink line and a plain restart of 5 to 9 us. With the 768/12 um sinks of the time, the line charged 0.66 V in 2 us from its 10 uA leg, about 30 pF over the swing, because below threshold the sinks' gates see only part of their oxide capacitance. A plain restart woke in 3.0 to 3.3 us (wake bench, extracted core, the four corners), so neither a held line nor a boost was needed. With the sinks at 640/10 um it wakes in 2.32 to 2.45 us at the four corners (`signoff run signoff/gigbuf.toml`) and in 2.30 to 2.42 us at the crossings and ss_cold (`make crossings`), all with the extracted core.
 
-Note that the output does not go straight to its level. It rises from the tester's 1.65 V to 2.34 to 2.42 V within 0.2 us of the edge, while only the part of the bias fed from ptail is up, falls to within 3 mV of vss about 2 us after the edge as nsink brings up the folding sinks and the PMOS cascode gate, and then slews to 1.0 V. A tester must wait for the wake time before it reads.
+That plain restart did not go straight to its level. The output rose from the tester's 1.65 V to 2.34 to 2.42 V within 0.2 us of the edge, while only the part of the bias fed from ptail was up, fell to within 3 mV of vss about 2 us after the edge as nsink brought up the folding sinks and the PMOS cascode gate, and then slewed to 1.0 V. The wake sequence below replaced it.
+
+## Wake sequence
+
+`en` now enters through a Schmitt trigger (six sg13_hv devices of L = 2 um). `hold` is `off` or not `rdy`, and it keeps the output gates at their rails, the translinear lines at theirs, both Miller plates clamped, and both pair gates on `in`. The bias legs start with `en`. A 60 uA boost, a ptail mirror switched off by `rdy`, charges nsink. `rdy` comes from a copy of a sink, 7/6 of the replica under its own cascode, mirrored against one bench current, so it rises once the sinks carry 6/7 of their working current. The detector's node is reset by `off` and held low by two long diodes while `en` is high, so a missing bench current leaves the buffer held. When `hold` falls, the output and translinear lines are released and the pair's feedback gate moves to `inm` at once.
+
+Every figure in this section is from the wake bench with the internal nodes saved (a scratch copy of `bench/wake.spice` with `save all`), on the schematic with the 320/3 um pair, at tt unless stated.
+
+### Tail held until ready
+
+The plan held the tail device on a line of its own until `rdy`. When the tail then turned on, its source moved by about 0.85 V, and the pair's gate capacitance to the tail and to its well carried that step into `inm`, which is `out`, while nothing drove `out`. The kick was 15 mV with the 160/1.5 um pair and 76 mV with the 320/3 um pair, upward, at 0.2 V in. Holding the pair's feedback gate on `inp` while `hold` is high fixes it. The gate switches of each pair gate became a two-way selector (`sela`, `selb` and their complements from gb_tmctl), both gates take `in` while held, and the tail runs from the start of the wake, so its step goes into the input's own source. With the tail still held and released at `rdy`, the selectors alone left 65 to 110 mV, because the tail then came up together with the output. The tail's held line (`ptailh`) was dropped.
+
+### Miller plates that followed the bus
+
+After a power-down with 0.2 V in, the load pulled `out` to 1.65 V and carried both floating Miller plates up with it. On the next wake the NMOS cascode pulled cn back to the folding node, and `out` dipped by 167 mV through the capacitor. Both plates are now clamped while `hold` is high (cp to vdd, cn to vss), which also turns the Miller capacitors into plain capacitors for another driver on the bus.
+
+### Floating pair released at once
+
+Released in one step, the translinear lines turned the floating pair on hard while gp and gn were still at their rails. The floating NMOS pulled gp below its working level before gn came up, the output PMOS conducted alone, and `out` jumped up by 85 to 130 mV, with 1.6 mA from the supply. A MOS capacitor on each translinear line (7/20 um, about 0.3 pF) slows the lines to some 50 ns. Too slow, and the output stage stays off while the loop winds up, which gave 50 mV of undershoot at 1.6 V in with 40/20 um capacitors. The worst excursion over tt, ss_hot, ss_cold, ff_cold and ff, 105 C, 3.0 V, with the feedback closed at `rdy`, against the capacitors' gate width (L = 20 um):
+
+| Width | 3 um | 4 um | 6 um | 8 um | 10 um | 14 um |
+|---|---|---|---|---|---|---|
+| Worst excursion | 50.5 mV | 34.7 mV | 8.8 mV | 9.1 mV | 18.6 mV | 33.3 mV |
+
+We keep 7 um, in the middle of the flat part.
+
+### Feedback closed after a delay
+
+A timer that closed the loop some 190 ns after `rdy`, once the translinear lines had ramped, left the output stage running open loop in the meantime. The folding stage's own imbalance then moved `out` by up to 70 mV at ff, 105 C, 3.0 V. Closing the loop with `hold` was better at every corner, and the timer was dropped.
+
+### Dip at power-down
+
+With equal pulls on gp and gn, gp reached vdd first, the output NMOS conducted alone for a few ns, and `out` dipped by 13 mV at each power-down. The gn pull is now twice as wide, to match the larger capacitance on gn.
+
+### Sinks past their working current when `rdy` rises
+
+The detector trips at 6/7 of the working current on an operating point, but during a wake `rdy` rises 60 to 80 ns later, while the boost still charges nsink. The sinks then carry 1.2 to 1.3 times their working current, which the bench prints as `sink_ratio_at_rdy`, and nsink settles back over some 0.4 us. The loop is closed by then and the output does not show it.
+
+### Off-state operating point at ff_cold
+
+With the extracted 320/3 um core, the off bench's operating point at ff_cold failed gmin stepping, source stepping and the transient fallback ("trouble with node ibias"). Any small change of the netlist let it converge, so it is the Newton iteration and not a floating node. The off bench now allows 500 iterations (`itl1`), and the leakage bench also uses a shunt of 1e-11 S, with which every level converges at the four corners and the four crossings. That shunt adds 17 pA to the current into `out` at 1.65 V.
+
+## Larger pair and mirror
+
+For the noise stretch row the pair went from 160/1.5 um to 320/3 um, four times the gate area at the same W/L, and the mirror from 160/4 um to 171/4.275 um. The gate switches went from 10/12 um to 15/16 um, and the Miller capacitors from 59 um to 53 um a side. Every figure below was made in a copy of the tree on the extracted core unless it says schematic.
+
+- A mirror of 224/5.6 or 192/4.8 um took the worst phase margin to 58.6 and 59.1 deg at ff_cold (schematic). The mirror is as large as 60 deg allows.
+- With 55 um capacitors the falling edge slewed at 4.75 V/us at ss_cold, which the larger pair hurts most, so the capacitors went to 53 um.
+- The 10/12 um gate switches put the gate pole at 18.8 to 18.9 times the unity-gain frequency at ss_hot and ss_cold. At 15/16 um it is 24 to 53 times (546 Ohm and 2.6 pF at 1.6 V in, ss_hot).
+- 18 um PMOS gate switches made that row taller than the tail halves, the vdd tie ran over them and LVS found vdd shorted to the inputs. The tie is now placed above the taller of the two rows.
+- The pair is drawn as two rows of eight units, ABBAABBA over BAABBAAB. Four rows of four would have left the planted layout fault with four floating dummies instead of two.
+
+The core is now 127.4 by 93.2 um (11,876 um2), including the four selector lines of the gate switches.
+
+Note that the larger pair's capacitance to its common source makes a fast falling input pull `out` down by 0.2 to 0.4 V in the first 10 ns of the settle bench's step, ahead of slewing, and the input node itself rings through its 1 kOhm source. This moves the edge toward its final value, so it is no excursion, and settling is 0.23 to 0.31 us.
+
+## Model slew fitted on the time to 80 %
+
+The head start of the falling edge left the model 13 to 31 % slow on the settle stimulus (`signoff run signoff/gigbuf.toml`, model_settling missed at ff_cold with 27.2 %), because its slew was fitted to the transistors' 20-80 % slope, which the jump hides. The fit now sets each edge's slew so that the model reaches 80 % of the fitting step when the transistors do, and still fits the sharpness on the settling time of the same step. The model's slew is then an effective one that includes the head start, and model_settling reads 0.5 to 0.7 % at tt, ss_hot and ss_cold and 12.1 % at ff_cold (`signoff sim signoff/gigbuf.toml model --corner C`, extracted core), where the rising edge leaves slewing faster than the model's sharpest limit.
+
+## Planted faults after the wake sequence
+
+The bias fault (`tests/faults/tail_reference_size.patch`, every ptail mirror at a sixth) used to slow both edges, which the model followed. Now the sinks never reach the ready detector's reference, which comes from the bench current, so the buffer stays held and `out` stays at the load's 1.65 V. It is caught by function_tt. The fault that moves the model is now `tests/faults/miller_cap_area.patch`, the Miller capacitors at half their area. The phase margin falls to 42 deg at ff_cold, and the model follows the transistors there (unity-gain frequency 12.0 MHz and phase margin 45.2 deg on both, model_settling 11.9 % at ff_cold and 3.2 % at tt, `signoff sim signoff/gigbuf.toml model --corner tt,ff_cold --schematic` in a copy of the tree with the patch applied).
