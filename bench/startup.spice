@@ -21,7 +21,9 @@ vload load 0 1.65
 .control
 set num_threads=1
 save v(src) v(out) v(vdd)
-tran 10n 30u 0 20n uic
+* With 20 ns steps the extracted core stopped on 'timestep too small' at tt, just after the
+* wake sequence released the loop at 1.2 V of supply. 5 ns steps pass it.
+tran 10n 30u 0 5n uic
 meas tran vend find v(out) at=30u
 let error_mv = abs(vend - 1.0)*1e3
 print error_mv

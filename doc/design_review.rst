@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), and of the plan for the enable pin (R12 to R14) added the rows below them. No limit was eased.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), of the plan for the enable pin (R12 to R14), and of the wake sequence and the larger pair (R17 to R23) added the rows below them. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,39 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - medium
      - The off-state benches feed the bench current from a source of its own. The figure counts the buffer's own pins, and the bench current is printed beside it.
      - Row off_supply with the bench current on and off (``bench_current_ua`` in the off bench's log reads the 10 uA that the short carries), met at every corner and crossing.
+   * - R17
+     - Wake drove the test bus from rail to rail. ``iabn`` came up with ``ptail`` while ``iabp`` was still at vdd, the floating NMOS dragged ``gp`` down, and the tail then ran against sinks that were still off: ``out`` went to 2.26 to 2.45 V and then to within 3 mV of vss before it slewed to its level.
+     - high
+     - A ready signal from the sinks' current releases ``hold``, which keeps both output gates, both translinear lines and both Miller plates at their rails and both pair gates on ``in``. The translinear lines ramp over some 50 ns once released, so the output stage turns on while the loop follows.
+     - Row wake_excursion (wake bench, every corner): ``out`` beyond the span between the load's 1.65 V and its final level, over fast wakes at 0.2 and 1.6 V in, a second wake after 10 us off, a 50 ns off pulse, a 20 us ``en`` ramp and the power-downs between them. The planted fault ``tests/faults/hold_ignores_ready.patch`` (``hold`` from ``off`` alone) takes it from met to missed by 0.8 to 1.4 V. Worst figures are in the README.
+   * - R18
+     - A slow ``en`` edge left the pin buffer between its states with the bias and output pulls half on: ``out`` reached vdd and the supply peaked at 1.1 to 1.9 mA.
+     - high
+     - ``en`` enters through a Schmitt trigger of long sg13_hv devices, with the sequence of R17 behind it.
+     - The wake bench's 20 us ramp counts in wake_excursion, and the bench prints ``supply_peak_ratio``, the largest 100 ns mean of the supply current during the ramp over the on-state current. ``make crossings`` ramps ``en`` up and down at every corner and crossing and records both thresholds, the hysteresis (budget at least 0.3 V) and the supply peak (``doc/crossings.md``).
+   * - R19
+     - Holding ``ptail`` until ready would stop the legs that charge ``nsink`` and ``ncas``, so ready would never rise.
+     - high
+     - No bias leg is held. The plan held the tail device alone on a line of its own, but its turn-on then kicked ``out`` by 76 mV through the 320/3 um pair's gate capacitance while nothing drove ``out``. With both pair gates on ``in`` while held, the tail runs from the start of the wake, and the held tail line was dropped.
+     - Wake bench: the measurement fails unless ``rdy`` rises once in every wake, and row wake at every corner. The kick of the held tail is recorded in the design notes.
+   * - R20
+     - The ready detector's node floats at its last level through a power-down, so a second wake would release the loop with ``nsink`` at 0 V.
+     - high
+     - The node is reset by ``off``, and two long diodes switched by ``offb`` pull it toward not ready while ``en`` is high, which the sink copy beats.
+     - Wake bench: a second wake after 10 us off and a wake after a 50 ns off pulse, and its measurement fails if ``rdy`` is high when ``en`` starts to rise. The startup bench (supply and ``en`` rising together, row startup). ``make crossings`` raises ``en`` before the bench current and records that ``out`` stays where the load holds it until the current arrives.
+   * - R21
+     - A ready signal taken from the voltage of ``nsink`` releases the loop with the sinks at 18 to 33 uA, short of the tail.
+     - medium
+     - Ready is a current: a copy of a sink, 7/6 of the replica under a cascode of its own, mirrored against one bench current, trips at 6/7 of the sinks' working current. A 60 uA boost charges ``nsink`` until then.
+     - Wake bench prints ``sink_ratio_at_rdy``, a probe of a sink's size on a copy of ``nsink`` at the sinks' Vds, at the ``rdy`` edge over its final current (budget at least 0.8).
+   * - R22
+     - With only the pair four times larger, the noise at ss_hot stays within 0.1 nV/rtHz of the 29 nV/rtHz budget.
+     - low
+     - Sinks back at 768/12 um, the pair at 320/3 um, and the mirror grown at the same W/L to 171/4.275 um, as far as the worst phase margin stays at 60 deg.
+     - Stretch row noise_10k with the extracted core at every corner, and rows phase_margin and gain_margin.
+   * - R23
+     - The larger pair adds capacitance on the tail node and brings the falling edge under its 5 V/us slew budget.
+     - low
+     - Miller capacitors from 59 to 53 um a side (about 4.2 pF each), which holds both edges at 5 V/us or more at every corner, ss_cold being the tightest.
+     - The settle bench prints both edges' slew at every corner (row settling).
+

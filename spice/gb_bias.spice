@@ -34,10 +34,10 @@ XMiabp iabp nsink vss vss sg13_hv_nmos w=96u l=12u ng=12
 XMiabn iabn ptail vdd vdd sg13_hv_pmos w=16u l=2u ng=2
 
 * translinear line ramps. Released at once, the floating pair pulls gp down before gn
-* comes up and out jumps by about 100 mV. Ramped over some 50 ns, the output stage turns on
-* while the loop follows. Half or twice this gate area brings the jump back to 20 to 35 mV.
-XMramp_p vdd iabp vdd vdd sg13_hv_pmos w=7u l=20u ng=1
-XMramp_n vss iabn vss vss sg13_hv_nmos w=7u l=20u ng=1
+* comes up and out jumps by about 100 mV. Ramped over some 70 ns, the output stage turns on
+* while the loop follows. Half this gate area lets out move 67 mV, 1.4 times as much 33 mV.
+XMramp_p vdd iabp vdd vdd sg13_hv_pmos w=10u l=20u ng=1
+XMramp_n vss iabn vss vss sg13_hv_nmos w=10u l=20u ng=1
 
 * nsink boost, six references, until ready
 XMboost boost ptail vdd vdd sg13_hv_pmos w=96u l=2u ng=12

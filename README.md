@@ -7,8 +7,11 @@ A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS 
 ```
                     ptail pcas ncas nsink iabp iabn
    ibias --> gb_bias ------------------------------> all blocks
+              | rdy (sinks ready)
    swap ---> gb_tmctl -- sw swb --> gb_core, gb_fold
-   en ----->          -- off offb --> gb_bias, gb_out
+   en ----->          -- sela selb (gate selectors) --> gb_core
+                      -- off offb --> gb_bias
+                      -- hold holdb --> gb_bias, gb_out
 
    in ---> gb_core --- fold_a, fold_b ---> gb_fold
               |  dio, gp, cp                  | dion, gn, cn
@@ -31,17 +34,17 @@ A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS 
 | out | output | follows in, drives 20 pF parallel with 10 kOhm |
 | ibias | input | 10 uA bench current, sunk by an NMOS diode to vss |
 | swap | input | test mode, static 0 or vdd. An open pin is pulled low (normal mode) |
-| en | input | enable, static 0 or vdd. An open pin is pulled low (off) |
+| en | input | enable, through a Schmitt trigger, so an edge of any speed switches once. An open pin is pulled low (off) |
 
 ## Test mode
 
-With `swap` low the signal input drives the pair device whose drain feeds the output branch. With `swap` high the gate transmission gates exchange the two pair gates, NMOS switches move the two folding nodes to the other cascode, and PMOS switches move the two mirror devices to the other cascode. Each pair device, sink and mirror device then plays its twin's part and its offset changes sign, while the loop keeps its polarity and its compensation. The tester reads `out` in both modes at the same input and takes half the difference as the offset. What does not change sign (cascodes, conducting switches, class-AB control, output stage, bias) is the readback error, held under 0.5 mV in every sample.
+With `swap` low the signal input drives the pair device whose drain feeds the output branch. With `swap` high the gate selectors exchange the two pair gates, NMOS switches move the two folding nodes to the other cascode, and PMOS switches move the two mirror devices to the other cascode. Each pair device, sink and mirror device then plays its twin's part and its offset changes sign, while the loop keeps its polarity and its compensation. The tester reads `out` in both modes at the same input and takes half the difference as the offset. What does not change sign (cascodes, conducting switches, class-AB control, output stage, bias) is the readback error, held under 0.5 mV in every sample.
 
 ## Power-down
 
 A test bus is shared, so a buffer that is not selected must let go of the pad. With `en` low the buffer is off: `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off, `gb_out` pulls both output gates off, and `out` is at high impedance. The pin has a weak pull-down (4 to 12 uA while the pin is high), so an open pin means off. The `swap` pull-down is turned off with the buffer, so `swap` may be held high while off without drawing current, and the swap switches rest in the normal mode. The bench current keeps flowing into `ibias` while off and goes to vss through the short, so the die's bias spends its 10 uA whether the buffer is on or off.
 
-When `en` rises, the bias lines come up from the bench current alone, and the output settles within 1 mV after the wake time given below. On the way the output travels well beyond its final level, so the tester must wait for the wake time before it reads.
+`en` enters through a Schmitt trigger, so a slow edge switches the buffer once. When `en` rises, the bias lines come up from the bench current, with a 60 uA boost on the sinks' gate line, while `out` stays at high impedance. Until the folding sinks carry 6/7 of their working current, `hold` keeps both output gates and both translinear lines at their rails, clamps both Miller plates, and puts both pair gates on `in`, so that nothing that moves inside the buffer reaches `out`. The ready signal (`rdy`) is a copy of a sink's current against the bench current, so without the bench current the buffer stays at high impedance. Once it rises, the translinear lines ramp up over some 50 ns, the feedback gate moves to `out`, and `out` moves from the load's level to the input without passing either. The wake time and how far `out` goes beyond that span are given below.
 
 ## Results
 
@@ -76,7 +79,7 @@ The open items, with their reasons, are listed in `signoff/pending`. The [datash
 
 ## Drawn core
 
-`make layout` draws `gb_core` (tail, pair, gate switches, load mirror, mirror switches and PMOS cascodes) with the kit's PCells into `build/gds/gb_core.gds`, then checks LU.b and the wide-metal spacing rules with the project's own script (`layout/kit_rules.py`). The cell is 51.1 by 114.9 um (5871 um2). The pair sits in its own NWell tied to `tail`, four 40 um units a side in ABBA over BAAB with dummies at both row ends. The mirror has eight 20 um units a side over four rows, also common centroid with dummies. The switches are placed so that both halves see the same wiring. `make layout` also writes the picture below (generated, not drawn by hand).
+`make layout` draws `gb_core` (tail, pair, gate switches, load mirror, mirror switches and PMOS cascodes) with the kit's PCells into `build/gds/gb_core.gds`, then checks LU.b and the wide-metal spacing rules with the project's own script (`layout/kit_rules.py`). The cell is 127.4 by 93.2 um (11,876 um2). The pair (320/3 um a side) sits in its own NWell tied to `tail`, eight 40 um units a side in ABBAABBA over BAABBAAB with dummies at both row ends. The mirror (171/4.275 um a side) has six 28.5 um units a side in ABBAAB over BAABBA, also with dummies. The switches are placed so that both halves see the same wiring, and the four selector lines of the gate switches run in the channel between the NMOS and PMOS switch rows. `make layout` also writes the picture below (generated, not drawn by hand).
 
 ![gb_core layout](doc/gb_core_layout.png)
 
@@ -88,13 +91,13 @@ The open items, with their reasons, are listed in `signoff/pending`. The [datash
 |---|---|---|
 | a0, fp1 | DC gain without load, dominant pole | open-loop AC at 1.0 V out with the tester load, matched at DC and at the unity-gain frequency |
 | rout | output resistance | the phase margin, read as a second pole against the load |
-| slew_rise, slew_fall | slew current over the dominant node's capacitance, each edge | a follower step of 1.6 to 0.2 V and back |
+| slew_rise, slew_fall | slew current over the dominant node's capacitance, each edge | a follower step of 1.6 to 0.2 V and back, time to 80 % of each edge |
 | sharp_rise, sharp_fall | how abruptly each edge leaves slewing (1 soft, 16 a hard limit) | the same step, settling time of each edge |
 | vout_high, vout_low | swing limits of the source behind rout | open-loop DC sweep, input overdriven around 1.0 V |
 | vos, vos_fixed | output offset that changes sign with `swap`, and the part that does not | operating point at 1.0 V in, both modes |
 | iq, rbias | supply current, bias pin | the same operating point |
 
-The model bench (`bench/model.py`, row model_settling) runs these four transistor runs at its corner, fits the parameters, and refines slew and sharpness on the model's own run of the fitting step. It then runs the settle bench's stimulus (0.3 to 1.5 V and back), which served no fit, on the transistors and on the model, and prints the difference of the settling times over the transistors' own, in percent. The limits behind rout can lie a little beyond the rails, because with the tester load they must put the output where the transistors' is.
+The model bench (`bench/model.py`, row model_settling) runs these four transistor runs at its corner, fits the parameters, and refines slew and sharpness on the model's own run of the fitting step. Slew is set by the time each edge takes to reach 80 %, not by its 20-80 % slope, because a fast falling input pulls the transistors' output down by 0.2 to 0.4 V in the first 10 ns, through the large input pair's capacitance to its common source, and the slope alone left the model up to 31 % slow. It then runs the settle bench's stimulus (0.3 to 1.5 V and back), which served no fit, on the transistors and on the model, and prints the difference of the settling times over the transistors' own, in percent. The limits behind rout can lie a little beyond the rails, because with the tester load they must put the output where the transistors' is.
 
 ## Getting started
 

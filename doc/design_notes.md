@@ -192,13 +192,13 @@ After a power-down with 0.2 V in, the load pulled `out` to 1.65 V and carried bo
 
 ### Floating pair released at once
 
-Released in one step, the translinear lines turned the floating pair on hard while gp and gn were still at their rails. The floating NMOS pulled gp below its working level before gn came up, the output PMOS conducted alone, and `out` jumped up by 85 to 130 mV, with 1.6 mA from the supply. A MOS capacitor on each translinear line (7/20 um, about 0.3 pF) slows the lines to some 50 ns. Too slow, and the output stage stays off while the loop winds up, which gave 50 mV of undershoot at 1.6 V in with 40/20 um capacitors. The worst excursion over tt, ss_hot, ss_cold, ff_cold and ff, 105 C, 3.0 V, with the feedback closed at `rdy`, against the capacitors' gate width (L = 20 um):
+Released in one step, the translinear lines turned the floating pair on hard while gp and gn were still at their rails. The floating NMOS pulled gp below its working level before gn came up, the output PMOS conducted alone, and `out` jumped up by 85 to 130 mV, with 1.6 mA from the supply. A MOS capacitor on each translinear line slows the lines down. Too slow, and the output stage stays off while the loop winds up, which gave 50 mV of undershoot at 1.6 V in with 40/20 um capacitors. The worst excursion over tt, ss_hot, ss_cold, ff_cold and ff, 105 C, 3.0 V, with the feedback closed at `rdy`, against the capacitors' gate width (L = 20 um), on the schematic of the final circuit:
 
-| Width | 3 um | 4 um | 6 um | 8 um | 10 um | 14 um |
-|---|---|---|---|---|---|---|
-| Worst excursion | 50.5 mV | 34.7 mV | 8.8 mV | 9.1 mV | 18.6 mV | 33.3 mV |
+| Width | 5 um | 7 um | 9 um | 10 um | 11 um | 12 um | 14 um |
+|---|---|---|---|---|---|---|---|
+| Worst excursion | 67.0 mV | 41.3 mV | 23.7 mV | 17.0 mV | 17.6 mV | 22.5 mV | 32.5 mV |
 
-We keep 7 um, in the middle of the flat part.
+We keep 10 um. The optimum moved with the circuit: before the mirror grew and the Miller capacitors shrank, 6 to 8 um gave 9 mV and 10 um 19 mV. With the extracted core, 10 um gives 6 to 21 mV over the same five corners (ff, 105 C, 3.0 V the worst).
 
 ### Feedback closed after a delay
 
@@ -211,6 +211,10 @@ With equal pulls on gp and gn, gp reached vdd first, the output NMOS conducted a
 ### Sinks past their working current when `rdy` rises
 
 The detector trips at 6/7 of the working current on an operating point, but during a wake `rdy` rises 60 to 80 ns later, while the boost still charges nsink. The sinks then carry 1.2 to 1.3 times their working current, which the bench prints as `sink_ratio_at_rdy`, and nsink settles back over some 0.4 us. The loop is closed by then and the output does not show it.
+
+### Start-up stopped by the time step
+
+With the extracted core, the startup bench at tt stopped on 'timestep too small' 0.1 us after the sequence released the loop, with the supply at 1.2 V on its way up. 500 Newton iterations in the transient (`itl4`), a second-order integration limit and KLU all stopped at the same point. A largest step of 5 ns instead of 20 ns passes it at every corner, with the same final error.
 
 ### Off-state operating point at ff_cold
 
