@@ -1,4 +1,4 @@
-gigbuf en thresholds, en ramped up and down over 20 us each with 1.0 V in
+gigbuf en thresholds, en ramped up over 20 us and down over 19 us with 1.0 V in
 .include $ROOT/spice/gb_amp.spice
 .include $ROOT/spice/gigbuf.spice
 
@@ -9,7 +9,9 @@ vsrc src 0 1.0
 rsrc src in 1k
 vswap swapsrc 0 0
 rswap swapsrc swap 1k
-ven ensrc 0 pwl(0 0 1u 0 21u {vdd} 31u {vdd} 51u 0 56u 0)
+* With a 20 us fall, ngspice stopped on 'timestep too small' at tt just as the trigger
+* regenerated at its falling threshold, whatever its tolerances and iteration limits were.
+ven ensrc 0 pwl(0 0 1u 0 21u {vdd} 31u {vdd} 50u 0 56u 0)
 ren ensrc en 1k
 
 xdut vdd vss in out ibias swap en gigbuf
@@ -20,10 +22,13 @@ vload load 0 1.65
 .options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-10
 .control
 set num_threads=1
-save v(en) v(xdut.xamp.off) i(vdd)
+save v(en) v(vdd) v(xdut.xamp.off) i(vdd)
 tran 10n 56u
-meas tran rising_v find v(en) when v(xdut.xamp.off)={vdd/2} fall=1
-meas tran falling_v find v(en) when v(xdut.xamp.off)={vdd/2} rise=1
+write hysteresis.raw i(vdd)
+meas tran supply find v(vdd) at=1u
+let half = supply/2
+meas tran rising_v find v(en) when v(xdut.xamp.off)=$&half fall=1
+meas tran falling_v find v(en) when v(xdut.xamp.off)=$&half rise=1
 meas tran ion avg i(vdd) from=29u to=31u
 meas tran ipeak min i(vdd) from=1u to=51u
 let hysteresis_v = rising_v - falling_v

@@ -1,4 +1,4 @@
-gigbuf en high before the bench current arrives, 1.0 V in
+gigbuf en high 5 us before the bench current arrives, 1.0 V in
 .include $ROOT/spice/gb_amp.spice
 .include $ROOT/spice/gigbuf.spice
 
@@ -20,7 +20,7 @@ vload load 0 1.65
 .options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-10
 .control
 set num_threads=1
-save v(out) v(xdut.xamp.rdy)
+save v(out) v(vdd) v(xdut.xamp.rdy)
 tran 5n 16u 0 5n
 
 * without the bench current, out must stay where the load holds it
@@ -32,7 +32,9 @@ let held_error_mv = max(abs(held_max - 1.65), abs(held_min - 1.65))*1e3
 meas tran late_max max v(out) from=6u to=16u
 meas tran late_min min v(out) from=6u to=16u
 let late_excursion_mv = max(max(late_max - 1.65, 1.0 - late_min), 0)*1e3
-meas tran ready_at when v(xdut.xamp.rdy)={vdd/2} rise=1
+meas tran supply find v(vdd) at=1u
+let half = supply/2
+meas tran ready_at when v(xdut.xamp.rdy)=$&half rise=1
 meas tran settled_at when v(out)=1.001 fall=last
 let late_wake_us = (settled_at - 6u)*1e6
 let ready_after_us = (ready_at - 6u)*1e6

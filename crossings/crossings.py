@@ -8,7 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import rawfile  # noqa: E402
 from measure.figures import FigureError, figures  # noqa: E402
+from measure.wake import largest_mean  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
 LOCKED = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -20,6 +22,7 @@ HYSTERESIS_MIN = 0.3
 SUPPLY_PEAK_MAX = 2.0
 HELD_MAX_MV = 1.0
 EXCURSION_MAX_MV = 30.0
+SUPPLY_SPAN = 100e-9
 
 # block, its shortest bench
 BENCHES = [
@@ -112,22 +115,34 @@ def run_figures(bench, corner):
         raise RuntimeError(f"{log}: {error}") from None
 
 
+def supply_mean_peak(corner):
+    """Largest 100 ns mean of the supply current over the hysteresis run, in uA."""
+    path = ROOT / f"build/signoff/crossings.sim.hysteresis/spec/hysteresis/{corner}/hysteresis.raw"
+    try:
+        waves = rawfile.read(path, ["i(vdd)"])
+    except rawfile.RawFileError as error:
+        raise RuntimeError(str(error)) from None
+    return largest_mean(waves["time"], abs(waves["i(vdd)"]), SUPPLY_SPAN) * 1e6
+
+
 def wake_section(lines):
     """The en thresholds and a bench current that arrives late, at every corner and crossing."""
     corners = LOCKED + CROSSINGS
     lines += ["## Enable input and a late bench current", "",
-              f"`signoff sim {CONFIG} hysteresis --corner C` ramps `en` up and down over 20 us each with 1.0 V in. "
-              "The thresholds are the `en` levels where `off` crosses half the supply, and the supply peak is "
-              "the largest supply current over both ramps against the on-state current. "
+              f"`signoff sim {CONFIG} hysteresis --corner C` ramps `en` up over 20 us and down over 19 us with 1.0 V in. "
+              "The thresholds are the `en` levels where `off` crosses half the supply. The supply peak is "
+              "the largest 100 ns mean of the supply current over both ramps against the on-state current, and "
+              "the instantaneous peak, which comes from spikes of a few ns as the buffer switches, is given "
+              "beside it. "
               f"`signoff sim {CONFIG} latebias --corner C` raises `en` with no bench current, which arrives "
               "5 us later. Until then `out` must stay where the load holds it. The wake then counts from the "
               "arrival of the bench current. Both run with the extracted core. A figure outside its budget is "
               f"marked with an asterisk (hysteresis at least {HYSTERESIS_MIN} V, supply peak at most "
               f"{SUPPLY_PEAK_MAX} times the on-state current, `out` held within {HELD_MAX_MV} mV, excursion "
               f"at most {EXCURSION_MAX_MV} mV).", "",
-              "| Corner | en rising (V) | en falling (V) | Hysteresis (V) | Supply peak / on | Held (mV) "
-              "| Ready after (us) | Wake (us) | Excursion (mV) | Error at 10 us (mV) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| Corner | en rising (V) | en falling (V) | Hysteresis (V) | Supply peak / on | Instantaneous "
+              "peak (mA) | Held (mV) | Ready after (us) | Wake (us) | Excursion (mV) | Error at 10 us (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     failures = []
     met = True
     for bench in ("hysteresis", "latebias"):
@@ -140,8 +155,8 @@ def wake_section(lines):
             late = run_figures("latebias", corner)
             checks = [
                 (edge["hysteresis_v"], edge["hysteresis_v"] >= HYSTERESIS_MIN, 2),
-                (edge["supply_peak_ua"] / edge["supply_on_ua"],
-                 edge["supply_peak_ua"] <= SUPPLY_PEAK_MAX * edge["supply_on_ua"], 2),
+                (supply_mean_peak(corner) / edge["supply_on_ua"],
+                 supply_mean_peak(corner) <= SUPPLY_PEAK_MAX * edge["supply_on_ua"], 2),
                 (late["held_error_mv"], late["held_error_mv"] <= HELD_MAX_MV, 3),
                 (late["late_excursion_mv"], late["late_excursion_mv"] <= EXCURSION_MAX_MV, 1),
             ]
@@ -154,7 +169,7 @@ def wake_section(lines):
             met = met and good
             cells.append(f"{value:.{digits}f}{'' if good else '*'}")
         lines.append(f"| {corner} | {edge['rising_v']:.2f} | {edge['falling_v']:.2f} | {cells[0]} | {cells[1]} "
-                     f"| {cells[2]} | {late['ready_after_us']:.2f} | {late['late_wake_us']:.2f} | {cells[3]} "
+                     f"| {edge['supply_peak_ua'] * 1e-3:.2f} | {cells[2]} | {late['ready_after_us']:.2f} | {late['late_wake_us']:.2f} | {cells[3]} "
                      f"| {late['late_error_mv']:.3f} |")
     lines += [""] + failures + ([""] if failures else [])
     met = met and not failures

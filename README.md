@@ -36,6 +36,19 @@ A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS 
 | swap | input | test mode, static 0 or vdd. An open pin is pulled low (normal mode) |
 | en | input | enable, through a Schmitt trigger, so an edge of any speed switches once. An open pin is pulled low (off) |
 
+## Blocks
+
+Each block is one hand-written subcircuit in `spice/`. `gb_amp` wires them with the feedback open, and `gigbuf` ties `inm` to `out`.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| gb_bias | bench-current diode, mirrors, cascode bias replicas, nsink boost, ready detector, translinear line ramps, power-down and hold pulls | vdd vss ibias ptail pcas ncas nsink iabp iabn rdy off offb hold holdb |
+| gb_tmctl | Schmitt trigger on `en`, pin pull-downs, `off`, `hold` and swap logic, gate selectors | vdd vss swap en rdy sw swb sela selab selb selbb off offb hold holdb |
+| gb_core | tail, input pair, gate selectors, load mirror and its swap switches, PMOS cascodes (drawn) | vdd vss inp inm sw swb sela selab selb selbb ptail pcas fold_a fold_b dio gp cp |
+| gb_fold | folding sinks, their swap switches, NMOS cascodes | vss fold_a fold_b sw swb nsink ncas dion gn cn |
+| gb_abctl | floating class-AB pair, floating source, translinear stacks | vdd vss dio dion gp gn iabp iabn |
+| gb_out | output devices, Miller capacitors, hold pulls and Miller plate clamps | vdd vss gp gn cp cn out hold holdb |
+
 ## Test mode
 
 With `swap` low the signal input drives the pair device whose drain feeds the output branch. With `swap` high the gate selectors exchange the two pair gates, NMOS switches move the two folding nodes to the other cascode, and PMOS switches move the two mirror devices to the other cascode. Each pair device, sink and mirror device then plays its twin's part and its offset changes sign, while the loop keeps its polarity and its compensation. The tester reads `out` in both modes at the same input and takes half the difference as the offset. What does not change sign (cascodes, conducting switches, class-AB control, output stage, bias) is the readback error, held under 0.5 mV in every sample.
@@ -44,7 +57,7 @@ With `swap` low the signal input drives the pair device whose drain feeds the ou
 
 A test bus is shared, so a buffer that is not selected must let go of the pad. With `en` low the buffer is off: `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off, `gb_out` pulls both output gates off, and `out` is at high impedance. The pin has a weak pull-down (4 to 12 uA while the pin is high), so an open pin means off. The `swap` pull-down is turned off with the buffer, so `swap` may be held high while off without drawing current, and the swap switches rest in the normal mode. The bench current keeps flowing into `ibias` while off and goes to vss through the short, so the die's bias spends its 10 uA whether the buffer is on or off.
 
-`en` enters through a Schmitt trigger, so a slow edge switches the buffer once. When `en` rises, the bias lines come up from the bench current, with a 60 uA boost on the sinks' gate line, while `out` stays at high impedance. Until the folding sinks carry 6/7 of their working current, `hold` keeps both output gates and both translinear lines at their rails, clamps both Miller plates, and puts both pair gates on `in`, so that nothing that moves inside the buffer reaches `out`. The ready signal (`rdy`) is a copy of a sink's current against the bench current, so without the bench current the buffer stays at high impedance. Once it rises, the translinear lines ramp up over some 50 ns, the feedback gate moves to `out`, and `out` moves from the load's level to the input without passing either. The wake time and how far `out` goes beyond that span are given below.
+`en` enters through a Schmitt trigger, so a slow edge switches the buffer once. When `en` rises, the bias lines come up from the bench current, with a 60 uA boost on the sinks' gate line, while `out` stays at high impedance. Until the folding sinks carry 6/7 of their working current, `hold` keeps both output gates and both translinear lines at their rails, clamps both Miller plates, and puts both pair gates on `in`, so that nothing that moves inside the buffer reaches `out`. The ready signal (`rdy`) is a copy of a sink's current against the bench current, so without the bench current the buffer stays at high impedance. Once it rises, the translinear lines ramp up over some 70 ns, the feedback gate moves to `out`, and `out` moves from the load's level to the input without passing either. The wake time and how far `out` goes beyond that span are given below.
 
 ## Results
 
@@ -52,28 +65,29 @@ Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold 
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) |
 |---|---|---|---|---|
-| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 2.54 mV | 1.99 mV | ss_hot |
-| Test-mode readback error, every sample | within 0.5 mV | 0.036 mV | 0.062 mV | ff_cold |
-| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 95.1 dB | 95.1 dB | ss_hot, 0.3 V |
-| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 72.5 deg | 72.8 deg | ff_cold, 30 pF |
-| Gain margin, same cases | at least 10 dB | 16.8 dB | 16.9 dB | ff_cold, 5 pF |
-| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.345 us | 0.347 us | ss_hot |
-| Supply current, in and out at 1.65 V | at most 500 uA | 387.9 uA | 388.0 uA | tt |
+| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 1.72 mV | 1.40 mV | ss_hot |
+| Test-mode readback error, every sample | within 0.5 mV | 0.038 mV | 0.051 mV | ss_hot |
+| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 96.2 dB | 96.2 dB | ss_hot, 0.3 V |
+| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 60.5 deg | 60.8 deg | ff_cold, 30 pF |
+| Gain margin, same cases | at least 10 dB | 19.7 dB | 21.3 dB | ff_cold, 5 pF |
+| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.311 us | 0.312 us | ss_hot |
+| Supply current, in and out at 1.65 V | at most 500 uA | 410.0 uA | 410.2 uA | tt |
 | Output quiescent current over typical | 0.5 to 2 | 0.91 to 1.12 | 0.91 to 1.12 | ss_cold, ff_cold |
-| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.014 mV | 0.037 mV | ss_hot |
-| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0063 mV | 0.0063 mV | ss_hot |
-| Model against transistors, settling time | within 15% | 1.50% | 1.30% | ss_hot |
-| Powered down, current into vdd, en and swap | at most 1 uA | 0.0012 uA | 0.0023 uA | ss_hot |
-| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.25 nA | 0.25 nA | ss_hot |
-| Wake from en rising, to 1 mV | at most 10 us | 2.45 us | 2.45 us | ss_hot |
-| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 31.8 nV/rtHz, missed | 31.7 nV/rtHz, missed | ss_hot |
-| Offset 3-sigma (stretch) | at most 3 mV | 2.54 mV | 1.99 mV | ss_hot |
+| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.012 mV | 0.041 mV | ss_hot |
+| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | 0.0054 mV | ss_hot |
+| Model against transistors, settling time | within 15% | 13.1% | 12.1% | ff_cold |
+| Powered down, current into vdd, en and swap | at most 1 uA | 0.0019 uA | 0.0030 uA | ss_hot |
+| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.23 nA | 0.23 nA | ss_hot |
+| Wake from en rising, to 1 mV | at most 10 us | 1.08 us | 1.08 us | ss_hot |
+| Wake, out beyond the span between 1.65 V and its final level | at most 100 mV | 12.9 mV | 16.8 mV | ss_cold |
+| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 28.8 nV/rtHz | 28.7 nV/rtHz | ss_hot |
+| Offset 3-sigma (stretch) | at most 3 mV | 1.72 mV | 1.40 mV | ss_hot |
 
-The three power-down rows are the project's own, beside the specification's.
+The four power-down and wake rows are the project's own, beside the specification's. The wake bench runs fast `en` edges at 0.2 and 1.6 V in, a second wake after 10 us off, one after a 50 ns off pulse and a 20 us `en` ramp at 1.0 V in, and the excursion counts the power-downs between them too. It also prints each sink's current when `rdy` rises over its working current, 1.22 to 1.25 at the four corners, and the largest 100 ns mean of the supply current during the ramp over the on-state current, 1.26 to 1.27.
 
-The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's phase margin with the extracted core is at least 72.8 deg (ff_cold, 30 pF, limit 55 deg). Its DRC is clean and its LVS matches. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
+The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's phase margin with the extracted core is at least 60.8 deg (ff_cold, 30 pF, limit 55 deg). Its DRC is clean and its LVS matches. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
 
-Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges (the power-down rows and wake included, and wake once more at ss_cold) and the headroom deck at every corner, and writes `doc/crossings.md`. Every row is met there. The headroom budget of 100 mV holds for every stacked device at 0.3, 1.0 and 1.6 V out, and the output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges (the power-down rows and wake included, and wake once more at ss_cold), the `en` thresholds and a bench current that arrives after `en` at every corner and crossing, and the headroom deck at every corner, and writes `doc/crossings.md`. The output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
 
 The open items, with their reasons, are listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives every row at every corner, the curves, the tester readout over 200 mismatch samples a corner ([record](doc/testmode.md)) and the settling between levels from the model.
 

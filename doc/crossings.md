@@ -15,61 +15,86 @@ The wake bench also runs once more at the locked corner ss_cold.
 
 | Corner | Bench | Blocks | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_typ | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0035 | mV | ss_cold_typ | 0.0035 | 0.0035 | met on the schematic |
-| ss_cold_typ | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 372.43 | uA | ss_cold_typ | 372.43 | 372.43 | met on the schematic |
-| ss_cold_typ | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 0.9065 |  | ss_cold_typ | 0.9065 | 0.9065 | met on the schematic |
-| ss_cold_typ | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 98.41 | dB | ss_cold_typ vout=0.3 | 98.41 | 101.06 | met on the schematic |
-| ss_cold_typ | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 74.242 | deg | ss_cold_typ cload=30p | 74.242 | 75.751 | met on the schematic |
-| ss_cold_typ | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 17.022 | dB | ss_cold_typ cload=5p | 17.022 | 23.434 | met on the schematic |
-| ss_cold_typ | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.30786 | us | ss_cold_typ | 0.30786 | 0.30786 | met on the schematic |
-| ss_cold_typ | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.9213 | mV | ss_cold_typ, 3sigma of 30 samples | -1.9213 | 1.7831 | met on the schematic |
-| ss_cold_typ | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.047891 | mV | ss_cold_typ sample 5 | -0.018981 | 0.047891 | met on the schematic |
-| ss_cold_typ | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.9213 | mV | ss_cold_typ, 3sigma of 30 samples | -1.9213 | 1.7831 | met on the schematic (stretch) |
-| ss_cold_typ | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.0015163 | uA | ss_cold_typ | 0.0015163 | 0.0015163 | met on the schematic |
-| ss_cold_typ | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 0.051136 | nA | ss_cold_typ | 0.051136 | 0.051136 | met on the schematic |
-| ss_cold_typ | wake | gb_tmctl, gb_bias | en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value | at most 10 | 2.3933 | us | ss_cold_typ | 2.3933 | 2.3933 | met on the schematic |
-| ff_hot | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0058 | mV | ff_hot | 0.0058 | 0.0058 | met on the schematic |
-| ff_hot | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 384.49 | uA | ff_hot | 384.49 | 384.49 | met on the schematic |
-| ff_hot | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 0.98044 |  | ff_hot | 0.98044 | 0.98044 | met on the schematic |
-| ff_hot | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 95.102 | dB | ff_hot vout=0.3 | 95.102 | 97.701 | met on the schematic |
-| ff_hot | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 74.351 | deg | ff_hot cload=30p | 74.351 | 75.667 | met on the schematic |
-| ff_hot | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 18.063 | dB | ff_hot cload=5p | 18.063 | 24.178 | met on the schematic |
-| ff_hot | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.33441 | us | ff_hot | 0.33441 | 0.33441 | met on the schematic |
-| ff_hot | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.9816 | mV | ff_hot, 3sigma of 30 samples | -1.9816 | 1.8283 | met on the schematic |
-| ff_hot | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.065307 | mV | ff_hot sample 5 | -0.015181 | 0.065307 | met on the schematic |
-| ff_hot | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.9816 | mV | ff_hot, 3sigma of 30 samples | -1.9816 | 1.8283 | met on the schematic (stretch) |
-| ff_hot | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.0050749 | uA | ff_hot | 0.0050749 | 0.0050749 | met on the schematic |
-| ff_hot | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 2.343 | nA | ff_hot | 2.343 | 2.343 | met on the schematic |
-| ff_hot | wake | gb_tmctl, gb_bias | en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value | at most 10 | 2.3046 | us | ff_hot | 2.3046 | 2.3046 | met on the schematic |
-| ss_hot_bcs | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0063 | mV | ss_hot_bcs | 0.0063 | 0.0063 | met on the schematic |
-| ss_hot_bcs | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 372.86 | uA | ss_hot_bcs | 372.86 | 372.86 | met on the schematic |
-| ss_hot_bcs | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 0.91041 |  | ss_hot_bcs | 0.91041 | 0.91041 | met on the schematic |
-| ss_hot_bcs | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 95.126 | dB | ss_hot_bcs vout=0.3 | 95.126 | 97.964 | met on the schematic |
-| ss_hot_bcs | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 73.325 | deg | ss_hot_bcs cload=30p | 73.325 | 74.998 | met on the schematic |
-| ss_hot_bcs | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 17.95 | dB | ss_hot_bcs cload=5p | 17.95 | 24.145 | met on the schematic |
-| ss_hot_bcs | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.31283 | us | ss_hot_bcs | 0.31283 | 0.31283 | met on the schematic |
-| ss_hot_bcs | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.9854 | mV | ss_hot_bcs, 3sigma of 30 samples | -1.9854 | 1.8283 | met on the schematic |
-| ss_hot_bcs | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.056176 | mV | ss_hot_bcs sample 5 | -0.012729 | 0.056176 | met on the schematic |
-| ss_hot_bcs | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.9854 | mV | ss_hot_bcs, 3sigma of 30 samples | -1.9854 | 1.8283 | met on the schematic (stretch) |
-| ss_hot_bcs | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.0022833 | uA | ss_hot_bcs | 0.0022833 | 0.0022833 | met on the schematic |
-| ss_hot_bcs | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 0.24891 | nA | ss_hot_bcs | 0.24891 | 0.24891 | met on the schematic |
-| ss_hot_bcs | wake | gb_tmctl, gb_bias | en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value | at most 10 | 2.3881 | us | ss_hot_bcs | 2.3881 | 2.3881 | met on the schematic |
-| ff_cold_wcs | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0043 | mV | ff_cold_wcs | 0.0043 | 0.0043 | met on the schematic |
-| ff_cold_wcs | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 407.56 | uA | ff_cold_wcs | 407.56 | 407.56 | met on the schematic |
-| ff_cold_wcs | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 1.116 |  | ff_cold_wcs | 1.116 | 1.116 | met on the schematic |
-| ff_cold_wcs | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 102.93 | dB | ff_cold_wcs vout=0.3 | 102.93 | 104.04 | met on the schematic |
-| ff_cold_wcs | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 75.446 | deg | ff_cold_wcs cload=30p | 75.446 | 76.287 | met on the schematic |
-| ff_cold_wcs | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 16.926 | dB | ff_cold_wcs cload=5p | 16.926 | 22.472 | met on the schematic |
-| ff_cold_wcs | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.33177 | us | ff_cold_wcs | 0.33177 | 0.33177 | met on the schematic |
-| ff_cold_wcs | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.925 | mV | ff_cold_wcs, 3sigma of 30 samples | -1.925 | 1.7784 | met on the schematic |
-| ff_cold_wcs | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.062424 | mV | ff_cold_wcs sample 5 | -0.01544 | 0.062424 | met on the schematic |
-| ff_cold_wcs | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.925 | mV | ff_cold_wcs, 3sigma of 30 samples | -1.925 | 1.7784 | met on the schematic (stretch) |
-| ff_cold_wcs | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.0021199 | uA | ff_cold_wcs | 0.0021199 | 0.0021199 | met on the schematic |
-| ff_cold_wcs | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 0.14874 | nA | ff_cold_wcs | 0.14874 | 0.14874 | met on the schematic |
-| ff_cold_wcs | wake | gb_tmctl, gb_bias | en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value | at most 10 | 2.3418 | us | ff_cold_wcs | 2.3418 | 2.3418 | met on the schematic |
-| ss_cold | wake | gb_tmctl, gb_bias | en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value | at most 10 | 2.419 | us | ss_cold | 2.419 | 2.419 | met on the schematic |
+| ss_cold_typ | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0029 | mV | ss_cold_typ | 0.0029 | 0.0029 | met on the schematic |
+| ss_cold_typ | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 394.44 | uA | ss_cold_typ | 394.44 | 394.44 | met on the schematic |
+| ss_cold_typ | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 0.90697 |  | ss_cold_typ | 0.90697 | 0.90697 | met on the schematic |
+| ss_cold_typ | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 99.619 | dB | ss_cold_typ vout=0.3 | 99.619 | 102.17 | met on the schematic |
+| ss_cold_typ | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 62.385 | deg | ss_cold_typ cload=30p | 62.385 | 65.654 | met on the schematic |
+| ss_cold_typ | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 21.42 | dB | ss_cold_typ cload=5p | 21.42 | 25.215 | met on the schematic |
+| ss_cold_typ | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.25972 | us | ss_cold_typ | 0.25972 | 0.25972 | met on the schematic |
+| ss_cold_typ | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.3233 | mV | ss_cold_typ, 3sigma of 30 samples | -1.3233 | 1.2125 | met on the schematic |
+| ss_cold_typ | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.040072 | mV | ss_cold_typ sample 12 | -0.0034453 | 0.040072 | met on the schematic |
+| ss_cold_typ | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.3233 | mV | ss_cold_typ, 3sigma of 30 samples | -1.3233 | 1.2125 | met on the schematic (stretch) |
+| ss_cold_typ | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.0018311 | uA | ss_cold_typ | 0.0018311 | 0.0018311 | met on the schematic |
+| ss_cold_typ | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 0.00014584 | nA | ss_cold_typ | 0.00014584 | 0.00014584 | met on the schematic |
+| ss_cold_typ | wake | gb_tmctl, gb_bias | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value | at most 10 | 1.0287 | us | ss_cold_typ | 1.0287 | 1.0287 | met on the schematic |
+| ss_cold_typ | wake | gb_tmctl, gb_bias | out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them | at most 100 | 15.772 | mV | ss_cold_typ | 15.772 | 15.772 | met on the schematic |
+| ff_hot | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0048 | mV | ff_hot | 0.0048 | 0.0048 | met on the schematic |
+| ff_hot | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 406.63 | uA | ff_hot | 406.63 | 406.63 | met on the schematic |
+| ff_hot | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 0.98076 |  | ff_hot | 0.98076 | 0.98076 | met on the schematic |
+| ff_hot | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 96.29 | dB | ff_hot vout=0.3 | 96.29 | 98.737 | met on the schematic |
+| ff_hot | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 63.54 | deg | ff_hot cload=30p | 63.54 | 66.054 | met on the schematic |
+| ff_hot | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 21.957 | dB | ff_hot cload=5p | 21.957 | 24.633 | met on the schematic |
+| ff_hot | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.28265 | us | ff_hot | 0.28265 | 0.28265 | met on the schematic |
+| ff_hot | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.3907 | mV | ff_hot, 3sigma of 30 samples | -1.3907 | 1.2605 | met on the schematic |
+| ff_hot | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.048982 | mV | ff_hot sample 14 | -0.0064579 | 0.048982 | met on the schematic |
+| ff_hot | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.3907 | mV | ff_hot, 3sigma of 30 samples | -1.3907 | 1.2605 | met on the schematic (stretch) |
+| ff_hot | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.006962 | uA | ff_hot | 0.006962 | 0.006962 | met on the schematic |
+| ff_hot | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 2.4632 | nA | ff_hot | 2.4632 | 2.4632 | met on the schematic |
+| ff_hot | wake | gb_tmctl, gb_bias | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value | at most 10 | 1.012 | us | ff_hot | 1.012 | 1.012 | met on the schematic |
+| ff_hot | wake | gb_tmctl, gb_bias | out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them | at most 100 | 21.06 | mV | ff_hot | 21.06 | 21.06 | met on the schematic |
+| ss_hot_bcs | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0054 | mV | ss_hot_bcs | 0.0054 | 0.0054 | met on the schematic |
+| ss_hot_bcs | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 394.89 | uA | ss_hot_bcs | 394.89 | 394.89 | met on the schematic |
+| ss_hot_bcs | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 0.91099 |  | ss_hot_bcs | 0.91099 | 0.91099 | met on the schematic |
+| ss_hot_bcs | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 96.246 | dB | ss_hot_bcs vout=0.3 | 96.246 | 98.95 | met on the schematic |
+| ss_hot_bcs | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 61.596 | deg | ss_hot_bcs cload=30p | 61.596 | 65.075 | met on the schematic |
+| ss_hot_bcs | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 21.974 | dB | ss_hot_bcs cload=5p | 21.974 | 25.729 | met on the schematic |
+| ss_hot_bcs | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.29495 | us | ss_hot_bcs | 0.29495 | 0.29495 | met on the schematic |
+| ss_hot_bcs | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.3958 | mV | ss_hot_bcs, 3sigma of 30 samples | -1.3958 | 1.2618 | met on the schematic |
+| ss_hot_bcs | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.051079 | mV | ss_hot_bcs sample 30 | 0.0036307 | 0.051079 | met on the schematic |
+| ss_hot_bcs | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.3958 | mV | ss_hot_bcs, 3sigma of 30 samples | -1.3958 | 1.2618 | met on the schematic (stretch) |
+| ss_hot_bcs | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.002954 | uA | ss_hot_bcs | 0.002954 | 0.002954 | met on the schematic |
+| ss_hot_bcs | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 0.2334 | nA | ss_hot_bcs | 0.2334 | 0.2334 | met on the schematic |
+| ss_hot_bcs | wake | gb_tmctl, gb_bias | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value | at most 10 | 1.0334 | us | ss_hot_bcs | 1.0334 | 1.0334 | met on the schematic |
+| ss_hot_bcs | wake | gb_tmctl, gb_bias | out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them | at most 100 | 28.361 | mV | ss_hot_bcs | 28.361 | 28.361 | met on the schematic |
+| ff_cold_wcs | startup | gb_bias | Output error 20 us after a 10 us supply ramp | at most 1 | 0.0035 | mV | ff_cold_wcs | 0.0035 | 0.0035 | met on the schematic |
+| ff_cold_wcs | supply | gb_bias, gb_abctl | Supply current, input and output at 1.65 V | at most 500 | 430.11 | uA | ff_cold_wcs | 430.11 | 430.11 | met on the schematic |
+| ff_cold_wcs | iq | gb_abctl, gb_out | Output quiescent current over its value at the typical corner | at least 0.5, at most 2 | 1.1155 |  | ff_cold_wcs | 1.1155 | 1.1155 | met on the schematic |
+| ff_cold_wcs | gain | gb_core, gb_fold | Open-loop DC gain at 0.3, 1.0 and 1.6 V output | at least 75 | 104.28 | dB | ff_cold_wcs vout=1.6 | 104.28 | 105.59 | met on the schematic |
+| ff_cold_wcs | stability | gb_out, gb_core, gb_fold | Follower phase margin with 5 pF and with 30 pF | at least 55 | 65.018 | deg | ff_cold_wcs cload=30p | 65.018 | 66.427 | met on the schematic |
+| ff_cold_wcs | stability | gb_out, gb_core, gb_fold | Follower gain margin with 5 pF and with 30 pF | at least 10 | 21.222 | dB | ff_cold_wcs cload=5p | 21.222 | 22.52 | met on the schematic |
+| ff_cold_wcs | settle | gb_out | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV | at most 1.5 | 0.27693 | us | ff_cold_wcs | 0.27693 | 0.27693 | met on the schematic |
+| ff_cold_wcs | offset | gb_tmctl, gb_core, gb_fold | Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch | at least -6, at most 6 | -1.3255 | mV | ff_cold_wcs, 3sigma of 30 samples | -1.3255 | 1.2056 | met on the schematic |
+| ff_cold_wcs | offset | gb_tmctl, gb_core, gb_fold | Test-mode readback minus normal-mode offset, every sample | at least -0.5, at most 0.5 | 0.046754 | mV | ff_cold_wcs sample 14 | -0.0071693 | 0.046754 | met on the schematic |
+| ff_cold_wcs | offset | gb_tmctl, gb_core, gb_fold | Untrimmed input offset, 3-sigma of fixed-seed mismatch | at least -3, at most 3 | -1.3255 | mV | ff_cold_wcs, 3sigma of 30 samples | -1.3255 | 1.2056 | met on the schematic (stretch) |
+| ff_cold_wcs | off | gb_tmctl, gb_bias, gb_out | Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in | at most 1 | 0.0026366 | uA | ff_cold_wcs | 0.0026366 | 0.0026366 | met on the schematic |
+| ff_cold_wcs | leakage | gb_tmctl, gb_out | Powered down, current into out held at 0, 1.65 V and vdd, tester load removed | at most 100 | 0.15649 | nA | ff_cold_wcs | 0.15649 | 0.15649 | met on the schematic |
+| ff_cold_wcs | wake | gb_tmctl, gb_bias | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value | at most 10 | 0.99583 | us | ff_cold_wcs | 0.99583 | 0.99583 | met on the schematic |
+| ff_cold_wcs | wake | gb_tmctl, gb_bias | out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them | at most 100 | 4.6044 | mV | ff_cold_wcs | 4.6044 | 4.6044 | met on the schematic |
+| ss_cold | wake | gb_tmctl, gb_bias | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value | at most 10 | 1.0499 | us | ss_cold | 1.0499 | 1.0499 | met on the schematic |
+| ss_cold | wake | gb_tmctl, gb_bias | out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them | at most 100 | 16.786 | mV | ss_cold | 16.786 | 16.786 | met on the schematic |
 
 0 row figures missed and 0 runs failed at the crossings.
+
+## Enable input and a late bench current
+
+`signoff sim crossings/crossings.toml hysteresis --corner C` ramps `en` up and down over 20 us each with 1.0 V in. The thresholds are the `en` levels where `off` crosses half the supply, and the supply peak is the largest supply current over both ramps against the on-state current. `signoff sim crossings/crossings.toml latebias --corner C` raises `en` with no bench current, which arrives 5 us later. Until then `out` must stay where the load holds it. The wake then counts from the arrival of the bench current. Both run with the extracted core. A figure outside its budget is marked with an asterisk (hysteresis at least 0.3 V, supply peak at most 2.0 times the on-state current, `out` held within 1.0 mV, excursion at most 30.0 mV).
+
+| Corner | en rising (V) | en falling (V) | Hysteresis (V) | Supply peak / on | Held (mV) | Ready after (us) | Wake (us) | Excursion (mV) | Error at 10 us (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+
+- `signoff sim crossings/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_typ,ff_hot,ss_hot_bcs,ff_cold_wcs` failed: 
+- `signoff sim crossings/crossings.toml latebias --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_typ,ff_hot,ss_hot_bcs,ff_cold_wcs` failed: 
+- tt: 'hysteresis_v'
+- ss_hot: 'hysteresis_v'
+- ss_cold: 'hysteresis_v'
+- ff_cold: 'hysteresis_v'
+- ss_cold_typ: 'hysteresis_v'
+- ff_hot: 'hysteresis_v'
+- ss_hot_bcs: 'hysteresis_v'
+- ff_cold_wcs: 'hysteresis_v'
+
+A budget is missed where a figure is marked.
 
 ## Headroom
 
@@ -77,22 +102,22 @@ Vds - Vdsat of every stacked device in mV, from `signoff sim crossings/crossings
 
 | Device | tt | ss_hot | ss_cold | ff_cold | ss_cold_typ | ff_hot | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|---|---|
-| bias_ncas | 300 | 230 | 389 | 283 | 389 | 129 | 230 | 283 |
+| bias_ncas | 299 | 229 | 389 | 282 | 389 | 127 | 229 | 282 |
 | bias_sink | 118 | 117 | 111 | 123 | 111 | 126 | 117 | 123 |
-| mirror_a | 142 | 139 | 129 | 149 | 129 | 153 | 139 | 149 |
-| mirror_b | 142 | 139 | 129 | 149 | 129 | 153 | 139 | 149 |
-| ncas_diode | 336 | 301 | 423 | 304 | 423 | 171 | 301 | 304 |
+| mirror_a | 141 | 138 | 128 | 148 | 128 | 152 | 138 | 148 |
+| mirror_b | 141 | 138 | 128 | 148 | 128 | 152 | 138 | 148 |
+| ncas_diode | 336 | 301 | 422 | 304 | 422 | 171 | 301 | 304 |
 | ncas_out | 284 | 238 | 377 | 254 | 377 | 112 | 238 | 254 |
 | out_nmos | 136 | 106 | 146 | 146 | 146 | 109 | 106 | 146 |
-| out_pmos | 1445 | 1118 | 1161 | 1749 | 1161 | 1118 | 1118 | 1749 |
-| pair_a | 623 | 533 | 726 | 611 | 726 | 425 | 533 | 611 |
-| pair_b | 624 | 533 | 726 | 611 | 726 | 425 | 533 | 611 |
-| pcas_diode | 414 | 339 | 513 | 397 | 513 | 229 | 339 | 397 |
-| pcas_out | 335 | 258 | 432 | 319 | 432 | 138 | 258 | 319 |
-| sink_a | 112 | 110 | 105 | 118 | 105 | 119 | 110 | 118 |
-| sink_b | 113 | 111 | 105 | 119 | 105 | 120 | 111 | 119 |
-| tail | 715 | 409 | 347 | 1057 | 347 | 518 | 409 | 1057 |
-| out_nmos at 0.2 V out | 33* | 3* | 43* | 43* | 43* | 6* | 3* | 43* |
+| out_pmos | 1445 | 1119 | 1161 | 1749 | 1161 | 1118 | 1119 | 1749 |
+| pair_a | 632 | 539 | 734 | 621 | 734 | 433 | 539 | 621 |
+| pair_b | 632 | 539 | 734 | 621 | 734 | 433 | 539 | 621 |
+| pcas_diode | 415 | 341 | 514 | 398 | 514 | 230 | 341 | 398 |
+| pcas_out | 335 | 258 | 432 | 320 | 432 | 138 | 258 | 320 |
+| sink_a | 112 | 109 | 104 | 118 | 104 | 119 | 109 | 118 |
+| sink_b | 113 | 111 | 105 | 118 | 105 | 120 | 111 | 118 |
+| tail | 705 | 400 | 337 | 1046 | 337 | 508 | 400 | 1046 |
+| out_nmos at 0.2 V out | 34* | 3* | 43* | 43* | 43* | 6* | 3* | 43* |
 
 The budget is missed where a figure is marked.
 
