@@ -9,7 +9,7 @@ CORE_CONFIG := signoff/gb_core.toml
 CORE_GDS := build/gds/gb_core.gds
 MODEL_OSDI := build/model/gigbuf.osdi
 REPORTS := build/signoff/gigbuf/report.json build/signoff/gb_core/report.json
-TT_BENCHES := function supply settle gain stability offset
+TT_BENCHES := function supply settle gain stability offset wake
 
 .PHONY: all venv char sim layout extract model crossings review testmode datasheet test check clean
 

@@ -34,6 +34,6 @@ meas tran ipeak min i(vdd) from=1u to=51u
 let hysteresis_v = rising_v - falling_v
 let supply_peak_ua = -ipeak*1e6
 let supply_on_ua = -ion*1e6
-print rising_v falling_v hysteresis_v supply_peak_ua supply_on_ua
+print hysteresis_v supply_peak_ua supply_on_ua
 .endc
 .end

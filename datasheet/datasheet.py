@@ -59,8 +59,8 @@ PINS = [
     ("ibias", "input", "10 uA bias current, sunk by an NMOS diode to vss"),
     ("swap", "input", "test mode, static 0 or vdd, ignored while `en` is low. Left open it is pulled low "
                       "(normal mode)"),
-    ("en", "input", "enable, static 0 or vdd. Low powers the buffer down and leaves `out` at high impedance. "
-                    "Left open it is pulled low (off)"),
+    ("en", "input", "enable, through a Schmitt trigger. Low powers the buffer down and leaves `out` at high "
+                    "impedance. Left open it is pulled low (off)"),
 ]
 
 

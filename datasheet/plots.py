@@ -83,11 +83,13 @@ def wake_curve(raw, path, title):
         raise InputError(f"{raw}: not a transient, it has no time axis")
     time, enable, output, load = waves["time"], waves["v(ensrc)"], waves["v(out)"], waves["v(load)"]
     try:
-        edges = [edge for edge in wake.find_edges(enable) if edge.rising]
+        edges = wake.find_edges(enable)
     except settling.SettlingError as error:
         raise InputError(f"{raw}: {error}") from None
     shown = {}
     for number, edge in enumerate(edges):
+        if not edge.rising:
+            continue
         end = edges[number + 1].start if number + 1 < len(edges) else time.size - 1
         final = output[end]
         label = f"{final:.1f} V in" + (", slow en" if time[edge.arrival] - time[edge.start] > wake.FAST_EDGE else "")

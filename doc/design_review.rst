@@ -16,11 +16,11 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With the Miller currents entering at the cascode sources, the two non-dominant poles form a lightly damped pair near 100 MHz. Where the loop phase reaches -180 degrees the loop gain is about gm(pair device) / (gm(NMOS cascode) + gm(PMOS cascode)), about 0.7 with 20 uA cascodes, while the phase margin at the unity crossing still reads about 80 degrees.
      - high
      - Cascode branches at 50 uA and wide cascodes, so their summed gm is about four times that of one pair device. A gain-margin row of at least 10 dB with 5 pF and 30 pF.
-     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures with the extracted core are 72.8 degrees and 16.9 dB, both at ff_cold. Outside CI, the 10 mV step into 5 pF alone (``make review``, bench smallstep) overshoots by 0.85% at ff_cold and 0.02% at ss_hot, with no ringing.
+     - Stability bench: loop gain to 1 GHz in both modes, ``pm_deg`` at every unity crossing and ``gain_margin_db`` at every -180 degree crossing (rows phase_margin, gain_margin). The worst figures with the extracted core are 60.8 degrees (ff_cold, 30 pF) and 21.3 dB (ff_cold, 5 pF), with the 320/3 um pair. Outside CI, the 10 mV step into 5 pF alone (``make review``, bench smallstep) overshoots by 6.9% at ff_cold and 2.8% at ss_hot and settles to 1% of the step in 100 and 145 ns, with no ringing beyond the first overshoot.
    * - R2
      - With 50 uA sinks under a 60 uA tail, the rising edge at ss_hot slews at about 3 V/us and the sink that takes the whole tail cuts off its cascode.
      - medium
-     - Sinks at 80 uA, Miller capacitors of 5.2 pF each (under 12 pF in all at the wcs corner), slew budget 5 V/us.
+     - Sinks at 80 uA, Miller capacitors of 5.2 pF each (under 12 pF in all at the wcs corner, 4.2 pF each since R23), slew budget 5 V/us.
      - Settle bench prints the slew rate of each edge (row settling, every corner).
    * - R3
      - The readback error of a sample is minus its non-flipping offset. With 0.3 mV sigma of random non-flipping offset, about one sample in ten fails the 0.5 mV readback row, so 30 samples all pass only about one run in twenty.
@@ -66,12 +66,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - With the core extracted, the gain bench's device probes inside the core find no device, the runs are void and dc_gain has no value.
      - high
      - The gain bench probes only gb_out. Every margin moved to the headroom deck, which runs with ``--schematic`` outside CI.
-     - Row dc_gain met at every corner with the extracted core (95.1 dB at ss_hot, 0.3 V out), and the headroom record in ``doc/crossings.md``.
+     - Row dc_gain met at every corner with the extracted core (96.2 dB at ss_hot, 0.3 V out), and the headroom record in ``doc/crossings.md``.
    * - R9
      - A planted circuit fault in the drawn core's schematic never reaches the simulation, which uses the extracted netlist.
      - medium
-     - The circuit fault that moves a model figure is planted in gb_bias, which stays schematic: the PMOS bias reference drawn at the tail's size (``tests/faults/tail_reference_size.patch``). Every ptail mirror then carries a sixth of its current, and the slew of both edges drops from about 5 to 0.8 V/us at ss_hot.
-     - Fault run of ``signoff run signoff/gigbuf.toml``: row settling moves from 0.347 us (met) to 1.87 us at ss_hot and is missed at three of the four corners. The model follows the fault (model_settling 3.2% at ss_hot with the fault in place), so the fault names the settling row.
+     - The circuit fault that moves a model figure is planted in gb_out, which stays schematic: the Miller capacitors at half their area (``tests/faults/miller_cap_area.patch``). The bias-reference fault of the first cut (``tests/faults/tail_reference_size.patch``, every ptail mirror at a sixth) no longer reaches the model, because since the wake sequence the sinks never reach the ready detector's reference and the buffer stays held.
+     - Fault runs of ``signoff run signoff/gigbuf.toml``: the Miller fault takes phase_margin from met to missed (42 deg at ff_cold, 30 pF, schematic), and the model follows it (unity-gain frequency 12.0 MHz and phase margin 45.2 deg on transistors and model alike at ff_cold, model_settling 11.9% there, run once outside CI with the patch applied). The bias-reference fault takes function_tt from met to missed (1.5 V of error, ``out`` stays at 1.65 V).
    * - R10
      - A model whose slew is fitted from the settle stimulus copies a wrong slew and meets its row on the same stimulus.
      - medium
@@ -86,12 +86,12 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A pin pull-down like the one on ``swap`` (0.5/20 um, gate on vdd) carries 4 to 12 uA while its pin is high (4.4 uA at ss_hot to 12.0 uA at ff_cold). Used for a power-down pin that is high while off, or left on ``swap`` held high while off, it draws 40 to 80 times the 0.1 uA budget, and a figure read from vdd alone never sees it.
      - high
      - The pin is ``en``, active high, so its pull-down carries nothing while off. The ``swap`` pull-down is gated by ``offb`` and is off while the buffer is. The off-state figure adds the currents into vdd, ``en`` and ``swap``.
-     - Row off_supply (bench ``off``, every corner): ``swap`` low and high, bench current on and off, 0.2, 1.0 and 1.6 V in. The planted fault ``tests/faults/swap_pull_always_on.patch`` (the ``swap`` pull-down gated by vdd) turns it from met (worst 2.3 nA, ss_hot, extracted core) to missed (12.0 uA at ff_cold).
+     - Row off_supply (bench ``off``, every corner): ``swap`` low and high, bench current on and off, 0.2, 1.0 and 1.6 V in. The planted fault ``tests/faults/swap_pull_always_on.patch`` (the ``swap`` pull-down gated by vdd) turns it from met (worst 3.0 nA, ss_hot, extracted core) to missed (12.0 uA at ff_cold).
    * - R13
      - The nsink line holds about 21,900 um2 of thick-oxide gate, estimated at 70 to 100 pF, charged by one 10 uA leg, so a plain restart was expected to take 5 to 9 us.
      - high
-     - Wake budgeted at 5 us with a row of 10 us. A plain restart was simulated first and woke in 3.0 to 3.3 us, because below threshold the line carries about 30 pF, so neither a held line nor a boost was added and every line is forced while off. With the sinks later shortened to 640/10 um it wakes in 2.32 to 2.45 us.
-     - Row wake (bench ``wake``, every corner, worst 2.45 us at ss_hot with the extracted core), and ``make crossings`` at the four crossings and at ss_cold (worst 2.42 us at ss_cold).
+     - Wake budgeted at 5 us with a row of 10 us. A plain restart was simulated first and woke in 3.0 to 3.3 us, because below threshold the line carries about 30 pF, so neither a held line nor a boost was added and every line is forced while off. With the sinks later shortened to 640/10 um it woke in 2.32 to 2.45 us, but through a rail-to-rail excursion (R17). The wake sequence then added a 60 uA boost on ``nsink``, and the 768/12 um sinks came back.
+     - Row wake (bench ``wake``, every corner, worst 1.08 us at ss_hot with the extracted core), and ``make crossings`` at the four crossings and at ss_cold.
    * - R14
      - The benches draw the bench current from vdd so that supply_current counts it. With ``ibias`` shorted to vss while off, those 10 uA still leave vdd and the off-state figure reads about 10 uA.
      - medium

@@ -519,3 +519,25 @@ def test_power_down_benches_missing_from_the_crossings_are_named(benches, senten
 
     assert ("does not run" in lines[2]) == (sentence is not None)
     assert sentence is None or sentence in lines[2]
+
+
+def test_wake_curve_picks_each_input_level_once(tmp_path, monkeypatch):
+    subprocess.run(["ngspice", "-b", str(CASES / "wake_sequence.cir")], cwd=tmp_path, capture_output=True,
+                   check=True, timeout=60)
+    titles = []
+    monkeypatch.setattr(plots, "save", lambda figure, path: titles.extend(
+        axis.get_title() for axis in figure.axes) or path)
+
+    plots.wake_curve(tmp_path / "wake.raw", tmp_path / "wake.png", "sequence")
+
+    assert titles == ["0.2 V in", "1.0 V in, slow en"]
+
+
+def test_wake_curve_rejects_a_record_without_its_traces(tmp_path):
+    subprocess.run(["ngspice", "-b", str(CASES / "wake_sequence.cir")], cwd=tmp_path, capture_output=True,
+                   check=True, timeout=60)
+    raw = tmp_path / "wake.raw"
+    raw.write_bytes(raw.read_bytes().replace(b"v(load)", b"v(lost)"))
+
+    with pytest.raises(InputError, match="no trace v\\(load\\)"):
+        plots.wake_curve(raw, tmp_path / "wake.png", "sequence")

@@ -78,23 +78,20 @@ The wake bench also runs once more at the locked corner ss_cold.
 
 ## Enable input and a late bench current
 
-`signoff sim crossings/crossings.toml hysteresis --corner C` ramps `en` up and down over 20 us each with 1.0 V in. The thresholds are the `en` levels where `off` crosses half the supply, and the supply peak is the largest supply current over both ramps against the on-state current. `signoff sim crossings/crossings.toml latebias --corner C` raises `en` with no bench current, which arrives 5 us later. Until then `out` must stay where the load holds it. The wake then counts from the arrival of the bench current. Both run with the extracted core. A figure outside its budget is marked with an asterisk (hysteresis at least 0.3 V, supply peak at most 2.0 times the on-state current, `out` held within 1.0 mV, excursion at most 30.0 mV).
+`signoff sim crossings/crossings.toml hysteresis --corner C` ramps `en` up over 20 us and down over 19 us with 1.0 V in. The thresholds are the `en` levels where `off` crosses half the supply. The supply peak is the largest 100 ns mean of the supply current over both ramps against the on-state current, and the instantaneous peak, which comes from spikes of a few ns as the buffer switches, is given beside it. `signoff sim crossings/crossings.toml latebias --corner C` raises `en` with no bench current, which arrives 5 us later. Until then `out` must stay where the load holds it. The wake then counts from the arrival of the bench current. Both run with the extracted core. A figure outside its budget is marked with an asterisk (hysteresis at least 0.3 V, supply peak at most 2.0 times the on-state current, `out` held within 1.0 mV, excursion at most 30.0 mV).
 
-| Corner | en rising (V) | en falling (V) | Hysteresis (V) | Supply peak / on | Held (mV) | Ready after (us) | Wake (us) | Excursion (mV) | Error at 10 us (mV) |
-|---|---|---|---|---|---|---|---|---|---|
+| Corner | en rising (V) | en falling (V) | Hysteresis (V) | Supply peak / on | Instantaneous peak (mA) | Held (mV) | Ready after (us) | Wake (us) | Excursion (mV) | Error at 10 us (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.04 | 1.13 | 0.90 | 1.27 | 2.75 | 0.020 | 0.63 | 0.82 | 5.1 | 0.030 |
+| ss_hot | 1.87 | 1.04 | 0.83 | 1.26 | 2.11 | 0.018 | 0.64 | 0.87 | 3.7 | 0.033 |
+| ss_cold | 1.88 | 1.02 | 0.86 | 1.27 | 2.83 | 0.019 | 0.65 | 0.85 | 2.9 | 0.024 |
+| ff_cold | 2.19 | 1.23 | 0.96 | 1.27 | 3.43 | 0.023 | 0.61 | 0.77 | 8.7 | 0.030 |
+| ss_cold_typ | 1.88 | 1.02 | 0.86 | 1.27 | 2.80 | 0.019 | 0.65 | 0.84 | 5.1 | 0.024 |
+| ff_hot | 1.84 | 1.05 | 0.80 | 1.26 | 2.24 | 0.016 | 0.60 | 0.80 | 6.4 | 0.032 |
+| ss_hot_bcs | 1.87 | 1.04 | 0.83 | 1.25 | 2.11 | 0.018 | 0.64 | 0.83 | 8.6 | 0.033 |
+| ff_cold_wcs | 2.19 | 1.23 | 0.96 | 1.28 | 3.32 | 0.024 | 0.61 | 0.80 | 3.3 | 0.030 |
 
-- `signoff sim crossings/crossings.toml hysteresis --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_typ,ff_hot,ss_hot_bcs,ff_cold_wcs` failed: 
-- `signoff sim crossings/crossings.toml latebias --corner tt,ss_hot,ss_cold,ff_cold,ss_cold_typ,ff_hot,ss_hot_bcs,ff_cold_wcs` failed: 
-- tt: 'hysteresis_v'
-- ss_hot: 'hysteresis_v'
-- ss_cold: 'hysteresis_v'
-- ff_cold: 'hysteresis_v'
-- ss_cold_typ: 'hysteresis_v'
-- ff_hot: 'hysteresis_v'
-- ss_hot_bcs: 'hysteresis_v'
-- ff_cold_wcs: 'hysteresis_v'
-
-A budget is missed where a figure is marked.
+Every figure is within its budget.
 
 ## Headroom
 

@@ -39,7 +39,7 @@ Every row is judged at these corners:
 | out | output | follows `in` and drives 20 pF parallel with 10 kOhm to 1.65 V |
 | ibias | input | 10 uA bias current, sunk by an NMOS diode to vss |
 | swap | input | test mode, static 0 or vdd, ignored while `en` is low. Left open it is pulled low (normal mode) |
-| en | input | enable, static 0 or vdd. Low powers the buffer down and leaves `out` at high impedance. Left open it is pulled low (off) |
+| en | input | enable, through a Schmitt trigger. Low powers the buffer down and leaves `out` at high impedance. Left open it is pulled low (off) |
 
 ## Electrical characteristics
 
@@ -47,59 +47,60 @@ Min and Max are the least and the greatest value over every corner, sweep point 
 
 | Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -2.22 | 2.415 | 2.535 | mV | -6 to 6 | met | schematic | schematic offset |
-| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.985 | -1.94 | 1.828 | mV | -6 to 6 | met | extracted core | sign-off |
-| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.02892 | 0.03201 | 0.03614 | mV | -0.5 to 0.5 | met | schematic | schematic offset |
-| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.01898 | 0.05795 | 0.06242 | mV | -0.5 to 0.5 | met | extracted core | sign-off |
-| Open-loop DC gain at 0.3, 1.0 and 1.6 V output (`dc_gain`) | every corner, vout 0.3, 1.0, 1.6, 12 values | 95.13 | 98.49 | 104 | dB | at least 75 | met | extracted core | sign-off |
-| Follower phase margin with 5 pF and with 30 pF (`phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 72.77 | 74.52 | 77.25 | deg | at least 55 | met | extracted core | sign-off |
-| Follower gain margin with 5 pF and with 30 pF (`gain_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 16.94 | 17.14 | 24.13 | dB | at least 10 | met | extracted core | sign-off |
-| 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV (`settling`) | every corner, 4 values | 0.2828 | 0.3159 | 0.3471 | us | at most 1.5 | met | extracted core | sign-off |
-| Supply current, input and output at 1.65 V (`supply_current`) | tt only, 1 value | 388 | 388 | 388 | uA | at most 500 | met | extracted core | sign-off |
-| Output quiescent current over its value at the typical corner (`iq_spread`) | every corner, 4 values | 0.9065 | 1 | 1.116 | ratio | 0.5 to 2 | met | extracted core | sign-off |
-| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function_tt`) | tt only, 1 value | 0.0323 | 0.0323 | 0.0323 | mV | at most 1 | met | extracted core | sign-off |
-| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function`) | every corner, 4 values | 0.02746 | 0.0323 | 0.03741 | mV | at most 1 | met | extracted core | sign-off |
-| Output error 20 us after a 10 us supply ramp (`startup`) | every corner, 4 values | 0.0035 | 0.0047 | 0.0063 | mV | at most 1 | met | extracted core | sign-off |
-| Verilog-A model against transistors, settling time (`model_settling`) | every corner, 4 values | 0.09347 | 0.5533 | 1.3 | % | at most 15 | met | extracted core and model | sign-off |
-| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 23.08 | 25.57 | 31.84 | nV/rtHz | at most 30 | missed (stretch) | schematic | schematic noise |
-| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 23 | 25.48 | 31.73 | nV/rtHz | at most 30 | missed (stretch) | extracted core | sign-off |
-| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -2.22 | 2.415 | 2.535 | mV | -3 to 3 | met (stretch) | schematic | schematic offset |
-| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.985 | -1.94 | 1.828 | mV | -3 to 3 | met (stretch) | extracted core | sign-off |
-| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | every corner, 4 values | 0.001516 | 0.001697 | 0.002283 | uA | at most 1 (own) | met | extracted core | sign-off |
-| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | every corner, 4 values | 0.05114 | 0.06034 | 0.2489 | nA | at most 100 (own) | met | extracted core | sign-off |
-| en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value (`wake`) | every corner, 4 values | 2.317 | 2.364 | 2.449 | us | at most 10 (own) | met | extracted core | sign-off |
-| Follower phase margin with 5 pF and with 30 pF, extracted core in the schematic buffer (`core_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 72.77 | 74.52 | 77.25 | deg | at least 55 | met | extracted core | core sign-off |
+| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.718 | -1.613 | 1.587 | mV | -6 to 6 | met | schematic | schematic offset |
+| Input offset at 1.0 V input, 3-sigma of fixed-seed mismatch (`offset_3sigma`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.396 | -1.344 | 1.262 | mV | -6 to 6 | met | extracted core | sign-off |
+| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.03516 | 0.03466 | 0.03805 | mV | -0.5 to 0.5 | met | schematic | schematic offset |
+| Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.007169 | 0.04297 | 0.05108 | mV | -0.5 to 0.5 | met | extracted core | sign-off |
+| Open-loop DC gain at 0.3, 1.0 and 1.6 V output (`dc_gain`) | every corner, vout 0.3, 1.0, 1.6, 12 values | 96.25 | 99.73 | 105.6 | dB | at least 75 | met | extracted core | sign-off |
+| Follower phase margin with 5 pF and with 30 pF (`phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.81 | 63.57 | 68.57 | deg | at least 55 | met | extracted core | sign-off |
+| Follower gain margin with 5 pF and with 30 pF (`gain_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 21.31 | 21.43 | 25.65 | dB | at least 10 | met | extracted core | sign-off |
+| 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV (`settling`) | every corner, 4 values | 0.2329 | 0.2635 | 0.3118 | us | at most 1.5 | met | extracted core | sign-off |
+| Supply current, input and output at 1.65 V (`supply_current`) | tt only, 1 value | 410.2 | 410.2 | 410.2 | uA | at most 500 | met | extracted core | sign-off |
+| Output quiescent current over its value at the typical corner (`iq_spread`) | every corner, 4 values | 0.907 | 1 | 1.116 | ratio | 0.5 to 2 | met | extracted core | sign-off |
+| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function_tt`) | tt only, 1 value | 0.03646 | 0.03646 | 0.03646 | mV | at most 1 | met | extracted core | sign-off |
+| Follows a 0.2 to 1.6 V staircase in both modes, worst settled error (`function`) | every corner, 4 values | 0.03119 | 0.03646 | 0.04143 | mV | at most 1 | met | extracted core | sign-off |
+| Output error 20 us after a 10 us supply ramp (`startup`) | every corner, 4 values | 0.0029 | 0.004 | 0.0054 | mV | at most 1 | met | extracted core | sign-off |
+| Verilog-A model against transistors, settling time (`model_settling`) | every corner, 4 values | 0.4708 | 0.6945 | 12.11 | % | at most 15 | met | extracted core and model | sign-off |
+| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 20.6 | 22.87 | 28.78 | nV/rtHz | at most 30 | met (stretch) | schematic | schematic noise |
+| Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 20.5 | 22.77 | 28.66 | nV/rtHz | at most 30 | met (stretch) | extracted core | sign-off |
+| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.718 | -1.613 | 1.587 | mV | -3 to 3 | met (stretch) | schematic | schematic offset |
+| Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.396 | -1.344 | 1.262 | mV | -3 to 3 | met (stretch) | extracted core | sign-off |
+| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | every corner, 4 values | 0.001831 | 0.002053 | 0.002954 | uA | at most 1 (own) | met | extracted core | sign-off |
+| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | every corner, 4 values | 0.0001458 | 0.01083 | 0.2334 | nA | at most 100 (own) | met | extracted core | sign-off |
+| en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value (`wake`) | every corner, 4 values | 0.9493 | 1.01 | 1.079 | us | at most 10 (own) | met | extracted core | sign-off |
+| out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them (`wake_excursion`) | every corner, 4 values | 6.12 | 6.12 | 16.79 | mV | at most 100 (own) | met | extracted core | sign-off |
+| Follower phase margin with 5 pF and with 30 pF, extracted core in the schematic buffer (`core_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.81 | 63.57 | 68.57 | deg | at least 55 | met | extracted core | core sign-off |
 
-The stretch row `noise_10k` is missed with 31.73 nV/rtHz at ss_hot (extracted core) and 31.84 nV/rtHz at ss_hot (schematic), against the specification's at most 30 nV/rtHz. A stretch row gates nothing.
+Every row is met.
 
 The sign-off benches print these figures beside their rows. The specification sets no limit on them.
 
 | Figure | Condition | Min | Typ (tt) | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Slew rate, rising | 0.3 to 1.5 V step, tester load, every corner | 4.986 | 5.526 | 6.162 | V/us | extracted core | sign-off |
-| Slew rate, falling | 1.5 to 0.3 V step, tester load, every corner | 5.087 | 5.634 | 6.281 | V/us | extracted core | sign-off |
-| Loop unity-gain frequency | follower at 1.0 V, tester load, every corner | 3.81 | 5.05 | 6.044 | MHz | extracted core | sign-off |
-| Phase margin | follower at 1.0 V, tester load, every corner | 73.29 | 75.07 | 76.69 | deg | extracted core | sign-off |
+| Slew rate, rising | 0.3 to 1.5 V step, tester load, every corner | 6.346 | 7.104 | 8.126 | V/us | extracted core | sign-off |
+| Slew rate, falling | 1.5 to 0.3 V step, tester load, every corner | 5.097 | 5.672 | 6.385 | V/us | extracted core | sign-off |
+| Loop unity-gain frequency | follower at 1.0 V, tester load, every corner | 4.485 | 5.91 | 7.029 | MHz | extracted core | sign-off |
+| Phase margin | follower at 1.0 V, tester load, every corner | 61.75 | 64.69 | 67.56 | deg | extracted core | sign-off |
 
 The largest noise contributors at ss_hot and 10 kHz on the schematic, referred to the input, from `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic`:
 
 | Device | nV/rtHz |
 |---|---|
-| xfold.xmsa | 14.4 |
-| xfold.xmsb | 14.4 |
-| xcore.xmpa | 13.1 |
-| xcore.xmpb | 13.1 |
+| xfold.xmsa | 14.1 |
+| xfold.xmsb | 14.1 |
+| xcore.xmmb | 10.7 |
+| xcore.xmma | 10.7 |
 
 ### Runs
 
 | Run | Command | Netlist | Notes |
 |---|---|---|---|
-| sign-off | `signoff run signoff/gigbuf.toml` | extracted core | verdict PASS, report written 2026-12-25 15:51 |
-| core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-25 15:51 |
-| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 75 s |
+| sign-off | `signoff run signoff/gigbuf.toml` | extracted core | verdict PASS, report written 2026-12-25 19:45 |
+| core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-25 19:45 |
+| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 72 s |
 | schematic noise | `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 4 s |
-| noise sweep | `signoff sim datasheet/datasheet.toml noise_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 3 s |
-| supply rejection | `signoff sim datasheet/datasheet.toml psrr --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 5 s |
+| noise sweep | `signoff sim datasheet/datasheet.toml noise_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 4 s |
+| supply rejection | `signoff sim datasheet/datasheet.toml psrr --corner tt,ss_hot,ss_cold,ff_cold -j 3` | extracted core | run by `make datasheet`, 8 s |
 | model levels | `make datasheet` | model | `datasheet/model_settle.py`, 80 edges in 1 s, parameters fitted by the sign-off run's model bench |
 | tester readout | `make testmode` | schematic | Test-mode readback record |
 | range crossings | `make crossings` | extracted core, headroom on the schematic | Range crossings record |
@@ -112,16 +113,16 @@ The supply rejection (PSRR) is the ratio of a small signal on vdd to what it lea
 
 | Corner | Mode | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | normal | 80.6 | 60.6 | 40.6 | 20.6 | 5.2 | 1.9 |
-| tt | swapped | 80.6 | 60.6 | 40.6 | 20.6 | 5.2 | 1.9 |
-| ss_hot | normal | 78.0 | 58.0 | 38.0 | 18.1 | 5.2 | 2.2 |
-| ss_hot | swapped | 78.0 | 58.0 | 38.0 | 18.1 | 5.2 | 2.2 |
-| ss_cold | normal | 80.1 | 60.1 | 40.1 | 20.1 | 5.2 | 2.0 |
-| ss_cold | swapped | 80.1 | 60.1 | 40.1 | 20.1 | 5.2 | 2.0 |
-| ff_cold | normal | 82.2 | 62.2 | 42.2 | 22.3 | 5.3 | 2.4 |
-| ff_cold | swapped | 82.2 | 62.2 | 42.2 | 22.3 | 5.3 | 2.4 |
+| tt | normal | 82.2 | 62.2 | 42.2 | 22.2 | 4.0 | 3.0 |
+| tt | swapped | 82.2 | 62.2 | 42.2 | 22.2 | 4.0 | 3.0 |
+| ss_hot | normal | 79.7 | 59.7 | 39.7 | 19.7 | 4.2 | 4.1 |
+| ss_hot | swapped | 79.7 | 59.7 | 39.7 | 19.7 | 4.2 | 4.1 |
+| ss_cold | normal | 81.8 | 61.8 | 41.8 | 21.8 | 4.1 | 2.9 |
+| ss_cold | swapped | 81.8 | 61.8 | 41.8 | 21.8 | 4.1 | 2.9 |
+| ff_cold | normal | 83.9 | 63.9 | 43.9 | 23.9 | 4.0 | 3.1 |
+| ff_cold | swapped | 83.9 | 63.9 | 43.9 | 23.9 | 4.0 | 3.1 |
 
-The least PSRR is 78.0 dB (ss_hot, normal mode) at 1 kHz and 1.9 dB (tt, normal mode) at 100 MHz. The two modes differ by at most 0.04 dB at the points of the table.
+The least PSRR is 79.7 dB (ss_hot, normal mode) at 1 kHz and 2.9 dB (ss_cold, normal mode) at 100 MHz. The two modes differ by at most 0.03 dB at the points of the table.
 
 ![Supply rejection](datasheet_psrr.png)
 
@@ -129,32 +130,32 @@ PSRR from vdd to `out` at every corner, normal mode solid and swapped mode dashe
 
 ## Settling between levels
 
-These settling times come from the Verilog-A model (`model/gigbuf.va`), not from transistors, because records of every pair of levels at every corner are too long for CI. At each corner the model takes the parameters that the model bench of the last sign-off run fitted to the extracted core there. That bench finds the model's settling within 1.3 % of the transistors' (ss_hot, against the specification's at most 15 %). The input steps from one level to the other and back through 1 kOhm with 2 ns edges into the tester load, and each time runs from the start of the source edge until `out` stays within 1 mV of its final value. The runs are made by `make datasheet`.
+These settling times come from the Verilog-A model (`model/gigbuf.va`), not from transistors, because records of every pair of levels at every corner are too long for CI. At each corner the model takes the parameters that the model bench of the last sign-off run fitted to the extracted core there. That bench finds the model's settling within 12.11 % of the transistors' (ff_cold, against the specification's at most 15 %). The input steps from one level to the other and back through 1 kOhm with 2 ns edges into the tester load, and each time runs from the start of the source edge until `out` stays within 1 mV of its final value. The runs are made by `make datasheet`.
 
 | From | To | tt (us) | ss_hot (us) | ss_cold (us) | ff_cold (us) | Worst (us) |
 |---|---|---|---|---|---|---|
-| 0.2 V | 0.6 V | 0.177 | 0.192 | 0.166 | 0.158 | 0.192 |
-| 0.2 V | 1.0 V | 0.25 | 0.272 | 0.245 | 0.223 | 0.272 |
-| 0.2 V | 1.4 V | 0.318 | 0.352 | 0.324 | 0.283 | 0.352 |
-| 0.2 V | 1.6 V | 0.351 | 0.392 | 0.364 | 0.311 | 0.392 |
-| 0.6 V | 0.2 V | 0.14 | 0.191 | 0.159 | 0.127 | 0.191 |
-| 0.6 V | 1.0 V | 0.177 | 0.192 | 0.166 | 0.158 | 0.192 |
-| 0.6 V | 1.4 V | 0.25 | 0.272 | 0.245 | 0.223 | 0.272 |
-| 0.6 V | 1.6 V | 0.284 | 0.312 | 0.285 | 0.253 | 0.312 |
-| 1.0 V | 0.2 V | 0.21 | 0.269 | 0.237 | 0.19 | 0.269 |
-| 1.0 V | 0.6 V | 0.14 | 0.191 | 0.159 | 0.127 | 0.191 |
-| 1.0 V | 1.4 V | 0.177 | 0.192 | 0.166 | 0.158 | 0.192 |
-| 1.0 V | 1.6 V | 0.214 | 0.232 | 0.205 | 0.192 | 0.232 |
-| 1.4 V | 0.2 V | 0.281 | 0.347 | 0.315 | 0.252 | 0.347 |
-| 1.4 V | 0.6 V | 0.21 | 0.269 | 0.237 | 0.19 | 0.269 |
-| 1.4 V | 1.0 V | 0.14 | 0.191 | 0.159 | 0.127 | 0.191 |
-| 1.4 V | 1.6 V | 0.135 | 0.155 | 0.126 | 0.118 | 0.155 |
-| 1.6 V | 0.2 V | 0.317 | 0.387 | 0.354 | 0.283 | 0.387 |
-| 1.6 V | 0.6 V | 0.246 | 0.308 | 0.276 | 0.221 | 0.308 |
-| 1.6 V | 1.0 V | 0.175 | 0.23 | 0.198 | 0.159 | 0.23 |
-| 1.6 V | 1.4 V | 0.106 | 0.155 | 0.122 | 0.0936 | 0.155 |
+| 0.2 V | 0.6 V | 0.158 | 0.194 | 0.164 | 0.165 | 0.194 |
+| 0.2 V | 1.0 V | 0.212 | 0.254 | 0.224 | 0.213 | 0.254 |
+| 0.2 V | 1.4 V | 0.265 | 0.313 | 0.284 | 0.261 | 0.313 |
+| 0.2 V | 1.6 V | 0.292 | 0.343 | 0.314 | 0.285 | 0.343 |
+| 0.6 V | 0.2 V | 0.16 | 0.197 | 0.165 | 0.164 | 0.197 |
+| 0.6 V | 1.0 V | 0.158 | 0.194 | 0.164 | 0.165 | 0.194 |
+| 0.6 V | 1.4 V | 0.212 | 0.254 | 0.224 | 0.213 | 0.254 |
+| 0.6 V | 1.6 V | 0.239 | 0.284 | 0.254 | 0.237 | 0.284 |
+| 1.0 V | 0.2 V | 0.211 | 0.253 | 0.222 | 0.21 | 0.253 |
+| 1.0 V | 0.6 V | 0.16 | 0.197 | 0.165 | 0.164 | 0.197 |
+| 1.0 V | 1.4 V | 0.158 | 0.194 | 0.164 | 0.165 | 0.194 |
+| 1.0 V | 1.6 V | 0.185 | 0.224 | 0.194 | 0.189 | 0.224 |
+| 1.4 V | 0.2 V | 0.26 | 0.308 | 0.278 | 0.255 | 0.308 |
+| 1.4 V | 0.6 V | 0.211 | 0.253 | 0.222 | 0.21 | 0.253 |
+| 1.4 V | 1.0 V | 0.16 | 0.197 | 0.165 | 0.164 | 0.197 |
+| 1.4 V | 1.6 V | 0.132 | 0.165 | 0.135 | 0.135 | 0.165 |
+| 1.6 V | 0.2 V | 0.285 | 0.336 | 0.306 | 0.278 | 0.336 |
+| 1.6 V | 0.6 V | 0.235 | 0.281 | 0.25 | 0.232 | 0.281 |
+| 1.6 V | 1.0 V | 0.185 | 0.225 | 0.194 | 0.187 | 0.225 |
+| 1.6 V | 1.4 V | 0.134 | 0.167 | 0.137 | 0.135 | 0.167 |
 
-The slowest edge is 0.2 to 1.6 V at ss_hot, 0.392 us.
+The slowest edge is 0.2 to 1.6 V at ss_hot, 0.343 us.
 
 ## Curves
 
@@ -164,7 +165,7 @@ The settle bench's 0.3 to 1.5 V step and return at tt and at ss_hot, the slowest
 
 ![Loop gain](datasheet_loopgain.png)
 
-Loop gain of the follower at tt and 1.0 V in, in both modes with 5 pF and 30 pF, with the extracted core, from the stability bench of `signoff run signoff/gigbuf.toml`. The least phase margin over every corner, mode and input level is 72.77 deg (ff_cold cload=30p).
+Loop gain of the follower at tt and 1.0 V in, in both modes with 5 pF and 30 pF, with the extracted core, from the stability bench of `signoff run signoff/gigbuf.toml`. The least phase margin over every corner, mode and input level is 60.81 deg (ff_cold cload=30p).
 
 ![Noise spectrum](datasheet_noise.png)
 
@@ -182,15 +183,20 @@ The settle bench at ss_hot on the extracted core and on the Verilog-A model with
 
 With `en` low the buffer is powered down. Every bias line is pulled to the rail that turns its devices off, the bench current into `ibias` is shunted to vss inside the buffer, and both output devices are held off, so `out` is at high impedance and another driver can use the test bus. The bench current may stay on while the buffer is off. It then flows to vss, and it is not counted in the supply current below. An open `en` pin is pulled low, so a buffer that nobody enables stays off. While `en` is low the test-mode switches rest in the normal mode whatever `swap` does. The `swap` pull-down is turned off then, so `swap` held high draws nothing (it is counted below), and an open `swap` pin may float.
 
-When `en` rises, the bias lines restart from their rails and `out` returns to the input. The wake time runs from the start of the `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final value, with 1.0 V in and the tester load. It is longest at ss_hot, 2.45 us.
+`en` enters through a Schmitt trigger, so an edge of any speed switches the buffer once. When it rises, the bias lines come up first while `out` stays at high impedance and both pair gates take `in`. Once the folding sinks carry 6/7 of their working current, a ready signal releases the output and closes the loop, and `out` moves from where the load holds it to the input. Without the bench current the buffer stays at high impedance. The wake time runs from the start of a fast `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final value, at 0.2 and 1.6 V in, after 10 us off and after a 50 ns off pulse, with the tester load. It is longest at ss_hot, 1.08 us. On the way `out` goes at most 16.8 mV beyond the span between the load's 1.65 V and its final level (ss_cold), over those wakes, a 20 us `en` ramp at 1.0 V in and the power-downs between them.
 
 Each value below is the worst at its corner, from `signoff run signoff/gigbuf.toml` with the extracted core. These limits are the project's own, since the specification does not state the power-down.
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | 0.0017 | 0.00228 | 0.00152 | 0.00212 | uA | at most 1 | met |
-| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | 0.0603 | 0.249 | 0.0511 | 0.149 | nA | at most 100 | met |
-| en rising with 1.0 V in and the tester load, until out stays within 1 mV of its final value (`wake`) | 2.36 | 2.45 | 2.42 | 2.32 | us | at most 10 | met |
+| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | 0.00205 | 0.00295 | 0.00183 | 0.00264 | uA | at most 1 | met |
+| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | 0.0108 | 0.233 | 0.000146 | 0.156 | nA | at most 100 | met |
+| en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value (`wake`) | 1.01 | 1.08 | 1.05 | 0.949 | us | at most 10 | met |
+| out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them (`wake_excursion`) | 6.12 | 10.1 | 16.8 | 14.6 | mV | at most 100 | met |
+
+![Wake](datasheet_wake.png)
+
+`out` and the `en` source through each wake of the wake bench at tt, with the extracted core, from `signoff run signoff/gigbuf.toml`: fast edges at 0.2 V and 1.6 V in and the 20 us ramp at 1.0 V in, each from 0.5 us before `out` leaves the load's level. The longest wake over every corner is 1.08 us (ss_hot).
 
 ## Test mode
 
@@ -202,20 +208,20 @@ The Test-mode readback record reads 200 mismatch samples a corner that way throu
 
 | Corner | Input | Worst readback error | Readback error, 3-sigma | Offset, 3-sigma |
 |---|---|---|---|---|
-| tt | 0.2 V | -0.0669 | -0.063 to +0.053 | -1.947 to +2.087 |
-| tt | 1.0 V | -0.0565 | -0.053 to +0.060 | -1.957 to +2.080 |
-| tt | 1.6 V | +0.0530 | -0.047 to +0.065 | -1.964 to +2.077 |
-| ss_hot | 0.2 V | -0.0624 | -0.062 to +0.048 | -2.058 to +2.205 |
-| ss_hot | 1.0 V | -0.0482 | -0.048 to +0.058 | -2.072 to +2.195 |
-| ss_hot | 1.6 V | +0.0517 | -0.040 to +0.065 | -2.082 to +2.190 |
-| ss_cold | 0.2 V | -0.0600 | -0.059 to +0.046 | -1.908 to +2.050 |
-| ss_cold | 1.0 V | -0.0502 | -0.049 to +0.053 | -1.919 to +2.043 |
-| ss_cold | 1.6 V | +0.0469 | -0.043 to +0.058 | -1.927 to +2.041 |
-| ff_cold | 0.2 V | -0.0704 | -0.066 to +0.062 | -1.914 to +2.047 |
-| ff_cold | 1.0 V | -0.0626 | -0.058 to +0.064 | -1.921 to +2.043 |
-| ff_cold | 1.6 V | -0.0582 | -0.054 to +0.068 | -1.927 to +2.041 |
+| tt | 0.2 V | -0.0558 | -0.055 to +0.047 | -1.409 to +1.456 |
+| tt | 1.0 V | -0.0475 | -0.046 to +0.053 | -1.417 to +1.449 |
+| tt | 1.6 V | +0.0465 | -0.041 to +0.057 | -1.423 to +1.447 |
+| ss_hot | 0.2 V | -0.0543 | -0.054 to +0.043 | -1.492 to +1.543 |
+| ss_hot | 1.0 V | -0.0426 | -0.042 to +0.051 | -1.504 to +1.534 |
+| ss_hot | 1.6 V | +0.0480 | -0.035 to +0.058 | -1.514 to +1.530 |
+| ss_cold | 0.2 V | -0.0511 | -0.051 to +0.040 | -1.382 to +1.430 |
+| ss_cold | 1.0 V | -0.0431 | -0.042 to +0.047 | -1.391 to +1.424 |
+| ss_cold | 1.6 V | +0.0424 | -0.038 to +0.052 | -1.399 to +1.422 |
+| ff_cold | 0.2 V | -0.0573 | -0.057 to +0.053 | -1.379 to +1.421 |
+| ff_cold | 1.0 V | -0.0514 | -0.051 to +0.056 | -1.384 to +1.417 |
+| ff_cold | 1.6 V | +0.0479 | -0.047 to +0.059 | -1.389 to +1.416 |
 
-0 of 2400 readings fall outside the specification's limit on the readback error. The worst is -0.0704 mV, at ff_cold and 0.2 V in (sample 176).
+0 of 2400 readings fall outside the specification's limit on the readback error. The worst is -0.0573 mV, at ff_cold and 0.2 V in (sample 131).
 
 ![Readback error](testmode_hist.png)
 
@@ -223,7 +229,7 @@ Readback error of every sample on the schematic, from the Test-mode readback rec
 
 ## Drawn core
 
-gb_core is drawn with the kit's PCells in 5871 um2, with the pair and the mirror in common centroid and dummies at the row ends. In `signoff run signoff/gb_core.toml` its DRC gives 'no violation' (pass) and its LVS '19 devices and 13 ports match' (pass), and the extraction holds 434 fF of wiring. With the extracted core in the schematic buffer, the follower's phase margin is 72.77 deg at worst (ff_cold cload=30p).
+gb_core is drawn with the kit's PCells in 11876 um2, with the pair and the mirror in common centroid and dummies at the row ends. In `signoff run signoff/gb_core.toml` its DRC gives 'no violation' (pass) and its LVS '19 devices and 17 ports match' (pass), and the extraction holds 728 fF of wiring. With the extracted core in the schematic buffer, the follower's phase margin is 60.81 deg at worst (ff_cold cload=30p).
 
 ![gb_core layout](gb_core_layout.png)
 
@@ -231,7 +237,7 @@ The drawn core, as written by `make layout`.
 
 ## Range crossings
 
-The Range crossings record (`make crossings`) runs each block's shortest bench (startup, supply, iq, gain, stability, settle, offset, off, leakage, wake) with the extracted core at the corners that the locked ones leave out (ss_cold_typ, ff_hot, ss_hot_bcs, ff_cold_wcs), and some of them again at ss_cold. Of its 53 row figures none is missed, and no run failed.
+The Range crossings record (`make crossings`) runs each block's shortest bench (startup, supply, iq, gain, stability, settle, offset, off, leakage, wake) with the extracted core at the corners that the locked ones leave out (ss_cold_typ, ff_hot, ss_hot_bcs, ff_cold_wcs), and some of them again at ss_cold. Of its 58 row figures none is missed, and no run failed.
 
 Its headroom deck, on the schematic, gives Vds - Vdsat of every stacked device at 8 corners. Under their budget are out_nmos at 0.2 V out with 3 to 43 mV at 8 of the 8 corners.
 

@@ -132,9 +132,11 @@ With the draws kept in place the four shares add up to the whole buffer sample b
 
 The rest is sampling. With 30 samples a sigma is known to about 13% (one standard error), so whole-buffer figures of 0.82 to 1.01 mV from different sets of 30 seeds lie within that spread. A lone pair of the pair's size at tt (two diode-connected 160/1.5 um PMOS at 30 uA, not the buffer) gives a Vgs sigma of 0.44 to 0.56 mV in blocks of 150 seeds and 0.48 to 0.52 mV over 600 seeds, whichever draws it takes. That is above the 0.41 mV that the threshold term alone gives (4.5 mV um over the square root of 240 um2, times the square root of 2). The kit draws a length error of 3 nm for each instance whatever its area, and at L = 1.5 um it adds a current-factor term that area does not shrink. Note that the extracted core has one instance per finger, so this term averages over 16 fingers there, and the extracted offset reads lower than the schematic (1.83 mV against 2.13 mV 3-sigma at ss_hot).
 
+With the 320/3 um pair and the 171/4.275 um mirror (`make review`, ss_hot, 30 samples, schematic, draws kept in place) the shares read pair 0.27, sinks 0.31, mirror 0.28 and the rest 0.017 mV of sigma, 0.55 mV for the whole buffer, and they add up to it sample by sample within 2.2 uV rms (`doc/offset_groups.md`).
+
 ## Small-step ringing
 
-The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossings.toml`, `make review`, extracted core) overshoots by 0.85% at ff_cold and 0.02% at ss_hot, on both edges, and settles to 0.1 mV in 67 ns and 128 ns. There is no ringing, which agrees with the gain margin of 17 dB at 5 pF.
+The 10 mV step at 1.0 V into 5 pF alone (bench `smallstep` in `crossings/crossings.toml`, `make review`, extracted core) overshot by 0.85% at ff_cold and 0.02% at ss_hot with the 160/1.5 um pair, on both edges, and settled to 0.1 mV in 67 ns and 128 ns. With the 320/3 um pair and the larger mirror, whose phase margin is 60.8 deg at worst, it overshoots by 6.9% at ff_cold and 2.8% at ss_hot and settles to 0.1 mV in 100 and 145 ns. There is no ringing beyond the first overshoot, which agrees with a gain margin of 21 dB at 5 pF.
 
 ## Drawn core
 
@@ -181,6 +183,10 @@ That plain restart did not go straight to its level. The output rose from the te
 `en` now enters through a Schmitt trigger (six sg13_hv devices of L = 2 um). `hold` is `off` or not `rdy`, and it keeps the output gates at their rails, the translinear lines at theirs, both Miller plates clamped, and both pair gates on `in`. The bias legs start with `en`. A 60 uA boost, a ptail mirror switched off by `rdy`, charges nsink. `rdy` comes from a copy of a sink, 7/6 of the replica under its own cascode, mirrored against one bench current, so it rises once the sinks carry 6/7 of their working current. The detector's node is reset by `off` and held low by two long diodes while `en` is high, so a missing bench current leaves the buffer held. When `hold` falls, the output and translinear lines are released and the pair's feedback gate moves to `inm` at once.
 
 Every figure in this section is from the wake bench with the internal nodes saved (a scratch copy of `bench/wake.spice` with `save all`), on the schematic with the 320/3 um pair, at tt unless stated.
+
+### Enable thresholds and a late bench current
+
+The trigger's six devices were sized on a scratch deck of the trigger alone, then checked in the buffer by `make crossings` (extracted core, every locked corner and crossing): `en` switches the buffer on at 1.84 to 2.19 V and off at 1.02 to 1.23 V, a hysteresis of 0.80 to 0.96 V against a budget of 0.3 V. Over a slow ramp up and down, the largest 100 ns mean of the supply current is 1.25 to 1.28 times the on-state current. Spikes of 2.1 to 3.4 mA and a few ns come with each switching and carry little charge. With a 20 us falling ramp ngspice stopped on 'timestep too small' at tt just as the trigger regenerated at its falling threshold, with any tolerance or iteration limit we tried, so that deck falls over 19 us. With `en` high and no bench current, `out` stays within 0.024 mV of the load's level, and once the current arrives the buffer wakes 0.77 to 0.87 us later with at most 8.7 mV of excursion.
 
 ### Tail held until ready
 

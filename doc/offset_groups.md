@@ -9,24 +9,24 @@ Each run keeps the mismatch of one group and sets mm_ok=0 on every other MOS dev
 | Mismatch on | Offset sigma (mV) | Non-flipping sigma (mV) |
 |---|---|---|
 | none | 0.000 | 0.000 |
-| pair | 0.559 | 0.000 |
-| sinks | 0.285 | 0.000 |
-| mirror | 0.348 | 0.000 |
-| rest | 0.015 | 0.014 |
-| flipping | 0.795 | 0.000 |
-| all | 0.793 | 0.014 |
+| pair | 0.273 | 0.000 |
+| sinks | 0.311 | 0.000 |
+| mirror | 0.284 | 0.000 |
+| rest | 0.017 | 0.017 |
+| flipping | 0.555 | 0.000 |
+| all | 0.551 | 0.017 |
 
-Offset with no mismatch: -5.8 uV. Root sum of the four groups' sigmas: 0.718 mV. Sigma of the sample-by-sample sum of the four groups' shares: 0.793 mV, of which +0.1121 mV^2 of the variance comes from the covariance of the groups over these samples.
-Whole buffer minus the sum of the four groups' shares, sample by sample: rms 2.4 uV, worst 6.0 uV.
+Offset with no mismatch: -4.8 uV. Root sum of the four groups' sigmas: 0.502 mV. Sigma of the sample-by-sample sum of the four groups' shares: 0.551 mV, of which +0.0517 mV^2 of the variance comes from the covariance of the groups over these samples.
+Whole buffer minus the sum of the four groups' shares, sample by sample: rms 2.2 uV, worst 5.9 uV.
 
 Correlation of the group shares over the samples:
 
 | | pair | sinks | mirror | rest |
 |---|---|---|---|---|
-| pair | +1.00 | -0.00 | +0.29 | -0.07 |
-| sinks | -0.00 | +1.00 | +0.01 | +0.15 |
-| mirror | +0.29 | +0.01 | +1.00 | -0.37 |
-| rest | -0.07 | +0.15 | -0.37 | +1.00 |
+| pair | +1.00 | +0.00 | +0.19 | +0.12 |
+| sinks | +0.00 | +1.00 | +0.16 | -0.30 |
+| mirror | +0.19 | +0.16 | +1.00 | -0.35 |
+| rest | +0.12 | -0.30 | -0.35 | +1.00 |
 
 ## Plain mm_ok=0
 
@@ -35,21 +35,21 @@ Each run keeps the mismatch of one group and sets mm_ok=0 on every other MOS dev
 | Mismatch on | Offset sigma (mV) | Non-flipping sigma (mV) |
 |---|---|---|
 | none | 0.000 | 0.000 |
-| pair | 0.396 | 0.000 |
-| sinks | 0.233 | 0.000 |
-| mirror | 0.231 | 0.000 |
-| rest | 0.016 | 0.016 |
-| flipping | 0.638 | 0.000 |
-| all | 0.793 | 0.014 |
+| pair | 0.194 | 0.000 |
+| sinks | 0.198 | 0.000 |
+| mirror | 0.219 | 0.000 |
+| rest | 0.018 | 0.018 |
+| flipping | 0.494 | 0.000 |
+| all | 0.551 | 0.017 |
 
-Offset with no mismatch: -5.8 uV. Root sum of the four groups' sigmas: 0.515 mV. Sigma of the sample-by-sample sum of the four groups' shares: 0.105 mV, of which -0.2538 mV^2 of the variance comes from the covariance of the groups over these samples.
-Whole buffer minus the sum of the four groups' shares, sample by sample: rms 793.2 uV, worst 1973.3 uV.
+Offset with no mismatch: -4.8 uV. Root sum of the four groups' sigmas: 0.354 mV. Sigma of the sample-by-sample sum of the four groups' shares: 0.221 mV, of which -0.0765 mV^2 of the variance comes from the covariance of the groups over these samples.
+Whole buffer minus the sum of the four groups' shares, sample by sample: rms 659.5 uV, worst 1074.2 uV.
 
 Correlation of the group shares over the samples:
 
 | | pair | sinks | mirror | rest |
 |---|---|---|---|---|
-| pair | +1.00 | -0.93 | -1.00 | +0.27 |
-| sinks | -0.93 | +1.00 | +0.93 | -0.24 |
-| mirror | -1.00 | +0.93 | +1.00 | -0.27 |
-| rest | +0.27 | -0.24 | -0.27 | +1.00 |
+| pair | +1.00 | -0.94 | -1.00 | +0.01 |
+| sinks | -0.94 | +1.00 | +0.93 | -0.02 |
+| mirror | -1.00 | +0.93 | +1.00 | -0.03 |
+| rest | +0.01 | -0.02 | -0.03 | +1.00 |

@@ -17,10 +17,10 @@ Every locked corner was run with 200 fixed-seed mismatch samples, all six blocks
 
 | Corner | Command | Wall time | Transient fallbacks |
 |---|---|---|---|
-| tt | `signoff sim testmode/testmode.toml testmode --corner tt --schematic --samples 200 -j 4 --out build/testmode/tt` | 260 s | 0 |
-| ss_hot | `signoff sim testmode/testmode.toml testmode --corner ss_hot --schematic --samples 200 -j 4 --out build/testmode/ss_hot` | 205 s | 0 |
-| ss_cold | `signoff sim testmode/testmode.toml testmode --corner ss_cold --schematic --samples 200 -j 4 --out build/testmode/ss_cold` | 234 s | 0 |
-| ff_cold | `signoff sim testmode/testmode.toml testmode --corner ff_cold --schematic --samples 200 -j 4 --out build/testmode/ff_cold` | 276 s | 0 |
+| tt | `signoff sim testmode/testmode.toml testmode --corner tt --schematic --samples 200 -j 6 --out build/testmode/tt` | 164 s | 0 |
+| ss_hot | `signoff sim testmode/testmode.toml testmode --corner ss_hot --schematic --samples 200 -j 6 --out build/testmode/ss_hot` | 161 s | 0 |
+| ss_cold | `signoff sim testmode/testmode.toml testmode --corner ss_cold --schematic --samples 200 -j 6 --out build/testmode/ss_cold` | 181 s | 0 |
+| ff_cold | `signoff sim testmode/testmode.toml testmode --corner ff_cold --schematic --samples 200 -j 6 --out build/testmode/ff_cold` | 164 s | 0 |
 
 Each operating point that ngspice could reach by neither gmin nor source stepping, and so took from a transient, is counted in the last column. Such a point is kept, because it was found right in the follower benches (Design notes, Operating point not found at the cold corners), but a count above zero is worth a look.
 
@@ -30,21 +30,21 @@ Readback error is the tester's estimate minus the sample's own offset, in mV. Th
 
 | Corner | Input | Worst readback error | Sample | Readback error, 3-sigma | Offset, 3-sigma | Outside |
 |---|---|---|---|---|---|---|
-| tt | 0.2 V | -0.0669 mV | 176 | -0.063 to +0.053 mV | -1.947 to +2.087 mV | 0 |
-| tt | 1.0 V | -0.0565 mV | 176 | -0.053 to +0.060 mV | -1.957 to +2.080 mV | 0 |
-| tt | 1.6 V | +0.0530 mV | 73 | -0.047 to +0.065 mV | -1.964 to +2.077 mV | 0 |
-| ss_hot | 0.2 V | -0.0624 mV | 176 | -0.062 to +0.048 mV | -2.058 to +2.205 mV | 0 |
-| ss_hot | 1.0 V | -0.0482 mV | 176 | -0.048 to +0.058 mV | -2.072 to +2.195 mV | 0 |
-| ss_hot | 1.6 V | +0.0517 mV | 57 | -0.040 to +0.065 mV | -2.082 to +2.190 mV | 0 |
-| ss_cold | 0.2 V | -0.0600 mV | 176 | -0.059 to +0.046 mV | -1.908 to +2.050 mV | 0 |
-| ss_cold | 1.0 V | -0.0502 mV | 176 | -0.049 to +0.053 mV | -1.919 to +2.043 mV | 0 |
-| ss_cold | 1.6 V | +0.0469 mV | 57 | -0.043 to +0.058 mV | -1.927 to +2.041 mV | 0 |
-| ff_cold | 0.2 V | -0.0704 mV | 176 | -0.066 to +0.062 mV | -1.914 to +2.047 mV | 0 |
-| ff_cold | 1.0 V | -0.0626 mV | 176 | -0.058 to +0.064 mV | -1.921 to +2.043 mV | 0 |
-| ff_cold | 1.6 V | -0.0582 mV | 176 | -0.054 to +0.068 mV | -1.927 to +2.041 mV | 0 |
+| tt | 0.2 V | -0.0558 mV | 131 | -0.055 to +0.047 mV | -1.409 to +1.456 mV | 0 |
+| tt | 1.0 V | -0.0475 mV | 131 | -0.046 to +0.053 mV | -1.417 to +1.449 mV | 0 |
+| tt | 1.6 V | +0.0465 mV | 117 | -0.041 to +0.057 mV | -1.423 to +1.447 mV | 0 |
+| ss_hot | 0.2 V | -0.0543 mV | 131 | -0.054 to +0.043 mV | -1.492 to +1.543 mV | 0 |
+| ss_hot | 1.0 V | -0.0426 mV | 131 | -0.042 to +0.051 mV | -1.504 to +1.534 mV | 0 |
+| ss_hot | 1.6 V | +0.0480 mV | 63 | -0.035 to +0.058 mV | -1.514 to +1.530 mV | 0 |
+| ss_cold | 0.2 V | -0.0511 mV | 131 | -0.051 to +0.040 mV | -1.382 to +1.430 mV | 0 |
+| ss_cold | 1.0 V | -0.0431 mV | 131 | -0.042 to +0.047 mV | -1.391 to +1.424 mV | 0 |
+| ss_cold | 1.6 V | +0.0424 mV | 63 | -0.038 to +0.052 mV | -1.399 to +1.422 mV | 0 |
+| ff_cold | 0.2 V | -0.0573 mV | 131 | -0.057 to +0.053 mV | -1.379 to +1.421 mV | 0 |
+| ff_cold | 1.0 V | -0.0514 mV | 131 | -0.051 to +0.056 mV | -1.384 to +1.417 mV | 0 |
+| ff_cold | 1.6 V | +0.0479 mV | 117 | -0.047 to +0.059 mV | -1.389 to +1.416 mV | 0 |
 
 Every sample met the specification's limit of -0.5 to 0.5 mV on the test-mode readback at every locked corner and input level (2400 readings).
-The worst readback error is -0.0704 mV, at ff_cold, 0.2 V in, sample 176.
+The worst readback error is -0.0573 mV, at ff_cold, 0.2 V in, sample 131.
 
 ![Readback error histograms](testmode_hist.png)
 
