@@ -224,7 +224,7 @@ With the extracted core, the startup bench at tt stopped on 'timestep too small'
 
 ### Off-state operating point at ff_cold
 
-With the extracted 320/3 um core, the off bench's operating point at ff_cold failed gmin stepping, source stepping and the transient fallback ("trouble with node ibias"). Any small change of the netlist let it converge, so it is the Newton iteration and not a floating node. The off bench now allows 500 iterations (`itl1`), and the leakage bench also uses a shunt of 1e-11 S, with which every level converges at the four corners and the four crossings. That shunt adds 17 pA to the current into `out` at 1.65 V.
+With the extracted 320/3 um core, the off bench's operating point at ff_cold failed gmin stepping, source stepping and the transient fallback ("trouble with node ibias"). Any small change of the netlist let it converge, so it is the Newton iteration and not a floating node. The off bench now allows 500 iterations (`itl1`), and the leakage bench also uses a shunt of 1e-11 S, which adds 17 pA to the current into `out` at 1.65 V. Every run then gives its figure at the four corners and the four crossings, but in the sign-off run the operating point of the 0 V level at ss_cold still converges only through ngspice's transient fallback, which signoff reports as a note. The bench then holds `out` there for 10 us before it reads the current (0.055 pA).
 
 ## Larger pair and mirror
 
