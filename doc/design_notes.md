@@ -214,6 +214,10 @@ A timer that closed the loop some 190 ns after `rdy`, once the translinear lines
 
 With equal pulls on gp and gn, gp reached vdd first, the output NMOS conducted alone for a few ns, and `out` dipped by 13 mV at each power-down. The gn pull is now twice as wide, to match the larger capacitance on gn.
 
+### Step at power-down
+
+With the extracted core, the largest excursion left is at power-down rather than at wake. When `hold` clamps the Miller plates, cp rises by about 0.4 V and cn falls by about 0.3 V, and `out`, no longer driven, takes the difference through the two capacitors: it steps up by some 60 mV within 3 ns, from 1.6 V to 1.667 V at ss_cold, 16.8 mV past the load's level, and the load then pulls it back (wake bench, `signoff run signoff/gigbuf.toml`). At the crossing with slow devices and fast passives (ss, 105 C, 3.0 V) the same step reads 28.4 mV (`make crossings`), under the 30 mV budget and the 100 mV row. Clamping cn harder or cp softer would trade this against the floating plates that the clamps are there to stop.
+
 ### Sinks past their working current when `rdy` rises
 
 The detector trips at 6/7 of the working current on an operating point, but during a wake `rdy` rises 60 to 80 ns later, while the boost still charges nsink. The sinks then carry 1.2 to 1.3 times their working current, which the bench prints as `sink_ratio_at_rdy`, and nsink settles back over some 0.4 us. The loop is closed by then and the output does not show it.
