@@ -52,14 +52,18 @@ def simulate(bench, corner, extra=()):
     return " ".join(command), result, rows
 
 
-def margins(corner, vout):
-    log = ROOT / f"build/signoff/crossings.sim.headroom/spec/headroom/{corner}_vout_{vout}/run.log"
+def run_figures(bench, corner):
+    log = ROOT / f"build/signoff/crossings.sim.{bench}/spec/{bench}/{corner}/run.log"
     try:
-        found = figures(log.read_text())
-    except FigureError as error:
+        return figures(log.read_text())
+    except (OSError, FigureError) as error:
         raise RuntimeError(f"{log}: {error}") from None
+
+
+def margins(corner, vout):
+    found = run_figures("headroom", f"{corner}_vout_{vout}")
     if not any(name.startswith("margin_") for name in found):
-        raise RuntimeError(f"{log}: no margin_ figure printed")
+        raise RuntimeError(f"headroom at {corner}, {vout} V out: no margin_ figure printed")
     return found
 
 
@@ -105,14 +109,6 @@ def headroom_section(lines):
     lines.append("Every figure is within its budget." if met else "The budget is missed where a figure is marked.")
     lines.append("")
     return met
-
-
-def run_figures(bench, corner):
-    log = ROOT / f"build/signoff/crossings.sim.{bench}/spec/{bench}/{corner}/run.log"
-    try:
-        return figures(log.read_text())
-    except (OSError, FigureError) as error:
-        raise RuntimeError(f"{log}: {error}") from None
 
 
 def supply_mean_peak(corner):

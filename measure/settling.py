@@ -53,7 +53,7 @@ def measure(time, source, output, tolerance=TOLERANCE):
     edges are found on the source alone, and each window runs from one edge
     start to the next, or to the end of the record.
     """
-    time, source, output = checked(time, source, output, tolerance)
+    time, source, output = checked(time, source, output, tolerance=tolerance)
 
     edges = find_edges(source)
     results = {}
@@ -64,20 +64,21 @@ def measure(time, source, output, tolerance=TOLERANCE):
     return Settling(rise=results["rise"], fall=results["fall"])
 
 
-def checked(time, source, output, tolerance):
-    """The three waves as float arrays, or SettlingError if they cannot form a record."""
-    time, source, output = (np.asarray(wave, dtype=float) for wave in (time, source, output))
-    if not time.ndim == source.ndim == output.ndim == 1 or not time.size == source.size == output.size:
-        raise SettlingError("time, source and output must be 1-D and of one length")
+def checked(time, *waves, tolerance=TOLERANCE):
+    """Time and the waves as float arrays, or SettlingError if they cannot form a record."""
+    time = np.asarray(time, dtype=float)
+    waves = tuple(np.asarray(wave, dtype=float) for wave in waves)
+    if time.ndim != 1 or any(wave.shape != time.shape for wave in waves):
+        raise SettlingError("every wave must be 1-D and as long as time")
     if time.size < 3:
         raise SettlingError(f"record too short, {time.size} samples")
-    if not np.all(np.isfinite(time) & np.isfinite(source) & np.isfinite(output)):
+    if not all(np.all(np.isfinite(wave)) for wave in (time, *waves)):
         raise SettlingError("the record holds a NaN or inf")
     if np.any(np.diff(time) <= 0):
         raise SettlingError("time does not increase from sample to sample")
     if not tolerance > 0:
         raise SettlingError(f"tolerance must be positive, got {tolerance}")
-    return time, source, output
+    return (time, *waves)
 
 
 def find_edges(source):

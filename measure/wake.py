@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import cli, rawfile
-from measure.settling import SettlingError, final_value, last_exit
+from measure.settling import SettlingError, checked, final_value, last_exit
 
 TOLERANCE = 1e-3
 EDGE_BAND = 0.05
@@ -21,22 +21,6 @@ class Edge:
     start: int
     arrival: int
     rising: bool
-
-
-def checked(time, *waves, tolerance=TOLERANCE):
-    time = np.asarray(time, dtype=float)
-    waves = [np.asarray(wave, dtype=float) for wave in waves]
-    if time.ndim != 1 or any(wave.shape != time.shape for wave in waves):
-        raise SettlingError("every wave must be 1-D and as long as time")
-    if time.size < 3:
-        raise SettlingError(f"record too short, {time.size} samples")
-    if not all(np.all(np.isfinite(wave)) for wave in (time, *waves)):
-        raise SettlingError("the record holds a NaN or inf")
-    if np.any(np.diff(time) <= 0):
-        raise SettlingError("time does not increase from sample to sample")
-    if not tolerance > 0:
-        raise SettlingError(f"tolerance must be positive, got {tolerance}")
-    return time, waves
 
 
 def find_edges(enable):
@@ -105,7 +89,7 @@ def measure(time, enable, output, level, ready, probe, supply, tolerance=TOLERAN
     the probe current where it does is compared with its final value. For a slow edge, the
     largest mean supply current over SUPPLY_SPAN is compared with the final supply current.
     """
-    time, (enable, output, level, ready, probe, supply) = checked(
+    time, enable, output, level, ready, probe, supply = checked(
         time, enable, output, level, ready, probe, supply, tolerance=tolerance)
     edges = find_edges(enable)
     half = 0.5 * enable.max()

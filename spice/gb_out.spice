@@ -13,9 +13,9 @@ XCmp cp out cap_cmim w=53u l=53u
 XCmn cn out cap_cmim w=53u l=53u
 
 * hold pulls, both output devices off and out at high impedance while off and until the
-* sinks are ready. Small, so they add only a few fF to the output gates. gn carries about
-* twice the capacitance of gp, so its pull is twice as wide and both devices turn off
-* together, where a gn pull like gp's let out dip by 13 mV at power-down.
+* sinks are ready. Small, so they add only a few fF to the output gates. gn holds the
+* 100 um output NMOS against the 40 um PMOS on gp, so its pull is twice as wide and both
+* devices turn off together, where a gn pull like gp's let out dip by 13 mV at power-down.
 XMhold_gp gp holdb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 XMhold_gn gn hold vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 

@@ -212,11 +212,15 @@ A timer that closed the loop some 190 ns after `rdy`, once the translinear lines
 
 ### Dip at power-down
 
-With equal pulls on gp and gn, gp reached vdd first, the output NMOS conducted alone for a few ns, and `out` dipped by 13 mV at each power-down. The gn pull is now twice as wide, to match the larger capacitance on gn.
+With equal pulls on gp and gn, gp reached vdd first, the output NMOS conducted alone for a few ns, and `out` dipped by 13 mV at each power-down. The gn pull is now twice as wide, because gn carries the larger output device.
 
 ### Step at power-down
 
 With the extracted core, the largest excursion left is at power-down rather than at wake. When `hold` clamps the Miller plates, cp rises by about 0.4 V and cn falls by about 0.3 V, and `out`, no longer driven, takes the difference through the two capacitors: it steps up by some 60 mV within 3 ns, from 1.6 V to 1.667 V at ss_cold, 16.8 mV past the load's level, and the load then pulls it back (wake bench, `signoff run signoff/gigbuf.toml`). At the crossing with slow devices and fast passives (ss, 105 C, 3.0 V) the same step reads 28.4 mV (`make crossings`), under the 30 mV budget and the 100 mV row. Clamping cn harder or cp softer would trade this against the floating plates that the clamps are there to stop.
+
+### Swap step
+
+Asserting `swap` with the buffer on reconfigures the whole first stage at once, so `out` at 1.6 V in steps by +28 and -13 mV for about 50 ns at ff_cold and by +14 and -5 mV at ss_hot before it settles (the function bench's swap at 16 us with `out` saved, schematic). The landed circuit before the wake sequence stepped by +35 and -22 mV in the same run. No row covers it, since the test mode is static and the tester reads after the swap has settled.
 
 ### Sinks past their working current when `rdy` rises
 
