@@ -7,6 +7,8 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gigbuf.toml
 CORE_CONFIG := signoff/gb_core.toml
 CORE_GDS := build/gds/gb_core.gds
+# the drawn leaves, each by its own script in layout/ into build/gds, with a picture in doc
+DRAWN := gb_core
 MODEL_OSDI := build/model/gigbuf.osdi
 REPORTS := build/signoff/gigbuf/report.json build/signoff/gb_core/report.json
 TT_BENCHES := function supply settle gain stability offset wake
@@ -32,10 +34,13 @@ sim: $(PYTHON)
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# the drawn core, its own rule script and its picture
+# the drawn leaves, the project's own rule script on each, and their pictures
 layout: $(PYTHON)
-	$(PYTHON_EXE) layout/gb_core.py --gds $(CORE_GDS)
-	$(PYTHON) layout/kit_rules.py $(CORE_GDS) gb_core
+	@for cell in $(DRAWN); do \
+		echo "layout: $$cell"; \
+		$(PYTHON_EXE) layout/$$cell.py --gds build/gds/$$cell.gds || exit 1; \
+		$(PYTHON) layout/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 # extracted core, which every bench of both configurations simulates
 extract: layout

@@ -1,4 +1,11 @@
 gigbuf staircase in both modes
+* every leaf, so that a configuration listing only some of them still has the rest
+.include $ROOT/spice/gb_bias.spice
+.include $ROOT/spice/gb_tmctl.spice
+.include $ROOT/spice/gb_core.spice
+.include $ROOT/spice/gb_fold.spice
+.include $ROOT/spice/gb_abctl.spice
+.include $ROOT/spice/gb_out.spice
 .include $ROOT/spice/gb_amp.spice
 .include $ROOT/spice/gigbuf.spice
 

@@ -1,4 +1,11 @@
 gigbuf open-loop gain at {vout}, AC drive in series with the inm gate
+* every leaf, so that a configuration listing only some of them still has the rest
+.include $ROOT/spice/gb_bias.spice
+.include $ROOT/spice/gb_tmctl.spice
+.include $ROOT/spice/gb_core.spice
+.include $ROOT/spice/gb_fold.spice
+.include $ROOT/spice/gb_abctl.spice
+.include $ROOT/spice/gb_out.spice
 .include $ROOT/spice/gb_amp.spice
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,11 @@
 gigbuf wake from power-down: fast en edges at 0.2 and 1.6 V in, a second wake, a 50 ns off pulse, a slow en ramp
+* every leaf, so that a configuration listing only some of them still has the rest
+.include $ROOT/spice/gb_bias.spice
+.include $ROOT/spice/gb_tmctl.spice
+.include $ROOT/spice/gb_core.spice
+.include $ROOT/spice/gb_fold.spice
+.include $ROOT/spice/gb_abctl.spice
+.include $ROOT/spice/gb_out.spice
 .include $ROOT/spice/gb_amp.spice
 .include $ROOT/spice/gigbuf.spice
 

@@ -1,88 +1,40 @@
 # gb_core floorplan on the kit's sg13_hv PCells, written to build/gds with a preview in doc
 import argparse
 import os
-import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db
-import klayout.lay as lay
-import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+from shapes import Sheet, db, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 parser = argparse.ArgumentParser()
 parser.add_argument("--gds", default=os.path.join(ROOT, "build", "gds", "gb_core.gds"))
 parser.add_argument("--png", default=os.path.join(ROOT, "doc", "gb_core_layout.png"))
 arguments = parser.parse_args()
-GDS, PNG = arguments.gds, arguments.png
-
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-          "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
-PINS = {"Metal1": 8, "Metal2": 10}
-PICTURE = ["Activ", "GatPoly", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell"]
 
 GAP = 0.5     # Activ to Activ inside a row
 TRACK = 0.7   # Metal2 pitch in a gate channel
 EDGE = 1.05   # Activ edge to the nearest channel track
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("gb_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def draw(name, left, bottom, right, top_):
-    top.shapes(layer[name]).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top_)))
+sheet = Sheet("gb_core")
+top = sheet.top
+draw, device, activ = sheet.draw, sheet.device, sheet.activ
+track, strap, riser, stack = sheet.track, sheet.strap, sheet.riser, sheet.stack
+gate_line, tab, tie_dummy, label = sheet.gate_line, sheet.tab, sheet.tie_dummy, sheet.label
 
 
 # placement
-
-def device(kind, w, l, ng=1):
-    return layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
-
-
-def shapes(cell, name):
-    boxes = (shape.dbox for shape in cell.shapes(layer[name]).each() if shape.is_box())
-    return sorted(boxes, key=lambda b: (b.left, b.bottom))
-
-
-def activ(cell):
-    return max(shapes(cell, "Activ"), key=lambda b: b.area())
-
-
-class Placed:
-    """A PCell instance with its Activ, source/drain strips and gates in top-cell coordinates."""
-
-    def __init__(self, cell, x, y):
-        own = activ(cell)
-        move = db.DTrans(snap(x - own.left), snap(y - own.bottom))
-        top.insert(db.DCellInstArray(cell.cell_index(), move))
-        self.activ = own.transformed(move)
-        self.strips = [b.transformed(move) for b in shapes(cell, "Metal1")]
-        self.gates = [b.transformed(move) for b in shapes(cell, "GatPoly")]
-
-    def x(self, strip):
-        return snap(self.strips[strip].center().x)
-
 
 def row(cells, y):
     widths = [activ(cell).width() for cell in cells]
     x = -(sum(widths) + GAP * (len(cells) - 1)) / 2
     placed = []
     for cell, width in zip(cells, widths):
-        placed.append(Placed(cell, x, y))
+        placed.append(sheet.place(cell, x, y))
         x += width + GAP
     return placed
 
 
 def tap(kind, width, y):
-    return Placed(device(kind, f"{width:.2f}u", "1u"), -width / 2, y)
+    return sheet.place(device(kind, f"{width:.2f}u", "1u"), -width / 2, y)
 
 
 def channel(below, tracks):
@@ -93,93 +45,6 @@ def channel(below, tracks):
 def halves(placed, order):
     return ([unit for unit, half in zip(placed, order) if half == "A"],
             [unit for unit, half in zip(placed, order) if half == "B"])
-
-
-# wiring
-
-def via1(x, y):
-    draw("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    draw("Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    draw("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(x, y):
-    draw("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    draw("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    draw("Metal3", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def stack(x, y):
-    # The lone Metal2 landing is widened to meet the Metal2 minimum area.
-    via1(x, y)
-    via2(x, y)
-    draw("Metal2", x - 0.21, y - 0.19, x + 0.21, y + 0.19)
-
-
-def track(y, xs):
-    draw("Metal2", min(xs) - 0.2, y - 0.19, max(xs) + 0.2, y + 0.19)
-
-
-def strap(devices, strips, y):
-    xs = [placed.x(strip) for placed in devices for strip in strips]
-    for x in xs:
-        via1(x, y)
-    return xs
-
-
-def riser(x, ys, stacked=()):
-    for y in ys:
-        via2(x, y)
-    for y in stacked:
-        stack(x, y)
-    every = list(ys) + list(stacked)
-    draw("Metal3", x - 0.19, min(every) - 0.2, x + 0.19, max(every) + 0.2)
-
-
-def gate_line(placed, side):
-    """Poly bar over the gate ends on one side (+1 above, -1 below), contacted to a Metal1 line."""
-    edge = placed.activ.top if side > 0 else placed.activ.bottom
-
-    def band(near, far):
-        return sorted((edge + side * near, edge + side * far))
-
-    left, right = placed.gates[0].left, placed.gates[-1].right
-    low, high = band(0.10, 0.70)
-    draw("GatPoly", left, low, right, high)
-    count = int(round((right - left - 0.30) / 0.36, 6)) + 1
-    start = snap(left + (right - left - 0.36 * (count - 1) - 0.16) / 2)
-    low, high = band(0.32, 0.48)
-    for k in range(count):
-        draw("Cont", start + 0.36 * k, low, start + 0.36 * k + 0.16, high)
-    low, high = band(0.25, 0.55)
-    line = db.DBox(snap(start - 0.05), snap(low), snap(start + 0.36 * (count - 1) + 0.21), snap(high))
-    draw("Metal1", line.left, line.bottom, line.right, line.top)
-    return line
-
-
-def tab(line, outer, y):
-    # Lower rows tab from the outer end of a gate line and upper rows from the inner end,
-    # so tabs facing each other across a channel never meet and both halves stay mirror images.
-    x = snap(line.left + 0.145) if (line.center().x < 0) == outer else snap(line.right - 0.145)
-    middle = line.center().y
-    draw("Metal1", x - 0.145, min(middle, y) - 0.145, x + 0.145, max(middle, y) + 0.145)
-    via1(x, y)
-    return x
-
-
-def tie_dummy(placed, side):
-    line = gate_line(placed, side)
-    edge = placed.activ.top if side > 0 else placed.activ.bottom
-    middle = line.center().y
-    draw("Metal1", placed.strips[0].left, line.bottom, placed.strips[-1].right, line.top)
-    for strip in placed.strips:
-        draw("Metal1", strip.left, min(edge, middle), strip.right, max(edge, middle))
-
-
-def label(net, metal, x, y):
-    number = PINS[metal]
-    top.shapes(layout.layer(number, 2)).insert(db.DBox(snap(x - 0.15), snap(y - 0.15), snap(x + 0.15), snap(y + 0.15)))
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
 
 
 # devices
@@ -212,7 +77,7 @@ gate_nmos = row([gate_n] * 4, substrate.activ.top + 1.5)
 (ptail_y, *select_y), above = channel(gate_nmos[0].activ.top, 5)
 SELECT = dict(zip(("sela", "selab", "selb", "selbb"), select_y))
 gate_pmos = row([gate_p] * 4, above)
-tail = [Placed(tail_half, -6.0 - activ(tail_half).width(), above), Placed(tail_half, 6.0, above)]
+tail = [sheet.place(tail_half, -6.0 - activ(tail_half).width(), above), sheet.place(tail_half, 6.0, above)]
 switch_top = max(placed.activ.top for placed in tail + gate_pmos)
 
 
@@ -379,19 +244,4 @@ label("cp", "Metal2", sbo.x(1), cp)
 
 # GDS and picture
 
-os.makedirs(os.path.dirname(os.path.abspath(GDS)), exist_ok=True)
-layout.write(GDS)
-
-view = lay.LayoutView()
-view.load_layout(GDS, "sg13g2")
-view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-shown = {LAYERS[name] for name in PICTURE}
-node = view.begin_layers()
-while not node.at_end():
-    node.current().visible = (node.current().source_layer, node.current().source_datatype) in shown
-    node.next()
-view.set_config("grid-visible", "false")
-view.max_hier()
-view.zoom_fit()
-extent = top.dbbox()
-view.save_image(PNG, 480, round(480 * extent.height() / extent.width()))
+sheet.write(arguments.gds, arguments.png)
