@@ -5,12 +5,14 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gigbuf.toml
-CORE_CONFIG := signoff/gb_core.toml
-CORE_GDS := build/gds/gb_core.gds
+LEAVES := gb_bias gb_tmctl gb_core gb_fold gb_abctl gb_out
 # the drawn leaves, each by its own script in layout/ into build/gds, with a picture in doc
 DRAWN := gb_core
+# the buffer with every leaf extracted, each drawn leaf on its own, and the macro
+CONFIGS := $(CONFIG) $(addprefix signoff/,$(addsuffix .toml,$(DRAWN))) signoff/gigbuf_macro.toml
+MACRO_GDS := build/gds/gigbuf.gds
 MODEL_OSDI := build/model/gigbuf.osdi
-REPORTS := build/signoff/gigbuf/report.json build/signoff/gb_core/report.json
+REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
 TT_BENCHES := function supply settle gain stability offset wake
 
 .PHONY: all venv char sim layout extract model crossings review testmode datasheet test check clean
@@ -34,17 +36,26 @@ sim: $(PYTHON)
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# the drawn leaves, the project's own rule script on each, and their pictures
+# the drawn leaves, the project's own rule script on each, their pictures, then the macro with its
+# LEF abstract and a schematic that holds the whole hierarchy for its LVS
 layout: $(PYTHON)
 	@for cell in $(DRAWN); do \
 		echo "layout: $$cell"; \
 		$(PYTHON_EXE) layout/$$cell.py --gds build/gds/$$cell.gds || exit 1; \
 		$(PYTHON) layout/kit_rules.py build/gds/$$cell.gds $$cell || exit 1; \
 	done
+	$(PYTHON_EXE) layout/gigbuf.py --gds build/gds/gigbuf.gds
+	$(PYTHON) layout/kit_rules.py build/gds/gigbuf.gds gigbuf
+	mkdir -p build/lef build/spice
+	rm -f build/lef/gigbuf.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gigbuf_lef.tcl > build/lef/gigbuf.log 2>&1
+	test -s build/lef/gigbuf.lef
+	cat $(addprefix spice/,$(addsuffix .spice,$(LEAVES)) gb_amp.spice gigbuf.spice) > build/spice/gigbuf_macro.spice
 
-# extracted core, which every bench of both configurations simulates
+# the extracted leaves that the buffer's benches simulate, and the extracted macro
 extract: layout
-	signoff extract $(CORE_CONFIG) gb_core
+	signoff extract $(CONFIG) $(DRAWN)
+	signoff extract signoff/gigbuf_macro.toml gigbuf
 
 # Verilog-A model of gb_amp, for long records; the model bench compiles its own copy
 model: $(MODEL_OSDI)
@@ -71,23 +82,20 @@ testmode: $(PYTHON)
 datasheet: $(PYTHON) model $(REPORTS)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) datasheet/datasheet.py
 
-# sign-off reports for a clone that has none yet; make check always runs both afresh
-$(CORE_GDS):
+# sign-off reports for a clone that has none yet; make check always runs every one afresh
+$(MACRO_GDS):
 	$(MAKE) layout
 
-build/signoff/gigbuf/report.json: | $(PYTHON) $(CORE_GDS)
-	signoff run $(CONFIG)
-
-build/signoff/gb_core/report.json: | $(PYTHON) $(CORE_GDS)
-	signoff run $(CORE_CONFIG)
+build/signoff/%/report.json: | $(PYTHON) $(MACRO_GDS)
+	signoff run signoff/$*.toml
 
 # numpy's maths library would start a thread a core
 test: $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
+# every configuration runs even after one fails, and the target fails if any did
 check: test layout model
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

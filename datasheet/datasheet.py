@@ -19,10 +19,12 @@ from datasheet.records import InputError  # noqa: E402
 from measure.figures import FigureError, figures  # noqa: E402
 
 BUFFER_CONFIG = "signoff/gigbuf.toml"
-CORE_CONFIG = "signoff/gb_core.toml"
+# each drawn leaf's own configuration, then the macro's
+BLOCK_CONFIGS = [f"signoff/{leaf}.toml" for leaf in records.LEAVES]
+MACRO_CONFIG = "signoff/gigbuf_macro.toml"
 OWN_CONFIG = "datasheet/datasheet.toml"
 OSDI = "build/model/gigbuf.osdi"
-LAYOUT_PICTURE = "doc/gb_core_layout.png"
+LAYOUT_PICTURE = "doc/gigbuf_layout.png"
 TESTMODE = "doc/testmode.md"
 CROSSINGS = "doc/crossings.md"
 CORES = 3
@@ -215,14 +217,14 @@ def condition(summary, source, corner_names):
 def table_line(summary, source, corner_names):
     row = summary.row
     status = source.statuses[row.name] + (" (stretch)" if row.stretch else "")
-    netlist = "extracted core and model" if row.bench == "model" else source.run.netlist
+    netlist = f"{source.run.netlist} and model" if row.bench == "model" else source.run.netlist
     cells = [f"{row.about} (`{row.name}`)", condition(summary, source, corner_names), number(summary.least.value),
              number(summary.typical.value), number(summary.greatest.value), row.unit or "ratio",
              limit_text(row) + (" (own)" if row.own else ""), status, netlist, source.run.label]
     return "| " + " | ".join(cells) + " |"
 
 
-def characteristics(buffer, schematic, core, corner_names):
+def characteristics(buffer, schematic, drawn, corner_names):
     lines = ["| Parameter | Condition | Min | Typ (tt) | Max | Unit | Limit | Status | Netlist | Run |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     simulated = {summary.row.name: (summary, source) for source in schematic for summary in source.summaries}
@@ -230,8 +232,8 @@ def characteristics(buffer, schematic, core, corner_names):
         if summary.row.name in simulated:
             lines.append(table_line(*simulated[summary.row.name], corner_names))
         lines.append(table_line(summary, buffer, corner_names))
-    for summary in core.summaries:
-        lines.append(table_line(summary, core, corner_names))
+    for source in drawn:
+        lines += [table_line(summary, source, corner_names) for summary in source.summaries]
     return lines
 
 
@@ -390,7 +392,7 @@ def curves(buffer, sweep, offset, rejection, corner_names, out):
     made["psrr"] = (plots.supply_rejection(rejection["traces"], out / "datasheet_psrr.png",
                                            f"PSRR from vdd, 1.0 V in, {run.netlist}, signoff sim {OWN_CONFIG} psrr"),
                     "Supply rejection", f"PSRR from vdd to `out` at every corner, normal mode solid and swapped mode "
-                    f"dashed, with the {run.netlist} and the other five blocks as schematics, from `{run.command}`.")
+                    f"dashed, with the {run.netlist}, from `{run.command}`.")
 
     wake = summary_of(buffer, "wake")
     made["wake"] = (plots.wake_curve(spec / "wake" / "tt" / "wake.raw", out / "datasheet_wake.png",
@@ -417,7 +419,7 @@ def image(made, key):
 
 # document
 
-def introduction(buffer, core, corners):
+def introduction(buffer, drawn, corners):
     supplies = [corner["vdd"] for corner in corners]
     temperatures = [corner["temp"] for corner in corners]
     supply = f"{min(supplies):.1f} to {max(supplies):.1f} V"
@@ -438,12 +440,11 @@ def introduction(buffer, core, corners):
         "A PMOS-input folded cascode, with cascoded NMOS folding sinks and a cascoded PMOS load mirror, drives a "
         "common-source class-AB output stage. A Monticelli floating class-AB control sets the output stage's "
         "quiescent current, and Miller capacitors from the output to the cascode sources compensate the loop. "
-        "The buffer is made of six blocks (gb_bias, gb_tmctl, gb_core, gb_fold, gb_abctl and gb_out). Only "
-        "gb_core is drawn. It holds the tail, the input pair, the gate switches, the load mirror, the mirror "
-        "switches and the PMOS cascodes.",
+        "The buffer is made of six blocks (gb_bias, gb_tmctl, gb_core, gb_fold, gb_abctl and gb_out), each "
+        "drawn with the kit's PCells, and the macro `gigbuf` places the six and wires them in one channel.",
         "",
-        f"The last sign-off run of the buffer gave the verdict {buffer.verdict}, and that of the drawn core "
-        f"{core.verdict}.",
+        f"The last sign-off run of the buffer gave the verdict {buffer.verdict}. The runs of the drawn blocks "
+        "and of the macro gave " + ", ".join(f"{source.verdict} ({source.run.label})" for source in drawn) + ".",
         "",
         "## Operating conditions",
         "",
@@ -471,7 +472,7 @@ def introduction(buffer, core, corners):
 
 
 def characteristics_section(context):
-    buffer, core, schematic = context["buffer"], context["core"], context["schematic"]
+    buffer, drawn, schematic = context["buffer"], context["drawn"], context["schematic"]
     corner_names = context["corner_names"]
     noise = schematic[SCHEMATIC_BENCHES.index("noise")]
     noisiest = records.corner_of(summary_of(noise, NOISE_ROW).worst.where, corner_names)
@@ -482,13 +483,15 @@ def characteristics_section(context):
         "Typ is the value at tt, and where tt gives several, the one nearest the limit. Each offset row takes the "
         "mean minus and the mean plus three sigma of the mismatch samples at each corner as its two values there. "
         "The specification states the offset, the test-mode readback and the noise on schematic transistors, so "
-        "these rows are given on the schematic and with the extracted core. Every other row is given as sign-off "
-        "ran it, with the extracted core. A limit marked (own) is the project's own, set in the buffer's sign-off "
-        "configuration for a figure that the specification does not state.",
+        "these rows are given on the schematic and with the six leaves extracted. Every other row is given as "
+        "sign-off ran it, with the six leaves extracted. The rows of the drawn blocks follow, each with its own "
+        "block extracted and the other five as schematics, and the macro's row with the whole macro extracted. "
+        "A limit marked (own) is the project's own, set in the buffer's sign-off configuration for a figure that "
+        "the specification does not state.",
         "",
     ]
-    lines += characteristics(buffer, schematic, core, corner_names)
-    lines += [""] + [" ".join(missed_rows([buffer, *schematic, core]))]
+    lines += characteristics(buffer, schematic, drawn, corner_names)
+    lines += [""] + [" ".join(missed_rows([buffer, *schematic, *drawn]))]
     lines += ["", "The sign-off benches print these figures beside their rows. The specification sets no limit on "
               "them.", ""]
     lines += further_figures(buffer, corner_names)
@@ -505,17 +508,21 @@ def characteristics_section(context):
     model_run = context["model"][0]
     testmode, crossings = context["testmode"], context["crossings"]
     lines += ["", "### Runs", "", "| Run | Command | Netlist | Notes |", "|---|---|---|---|"]
-    for run in (buffer.run, core.run, *(source.run for source in schematic), context["sweep"].run,
+    for run in (buffer.run, *(source.run for source in drawn), *(source.run for source in schematic),
+                context["sweep"].run,
                 context["rejection"]["run"], model_run):
         lines.append(f"| {run.label} | `{run.command}` | {run.netlist} | {run.note} |")
     lines.append(f"| tester readout | `{testmode['commands'][-1]}` | schematic | Test-mode readback record |")
-    lines.append(f"| range crossings | `{crossings['commands'][1]}` | extracted core, headroom on the schematic "
+    lines.append(f"| range crossings | `{crossings['commands'][1]}` | six leaves extracted, headroom on the schematic "
                  "| Range crossings record |")
     lines += [
         "",
-        "`make check` runs both sign-off configurations. The buffer's gives gb_core a layout, so each of its benches "
-        "simulates the extracted core with the other five blocks as schematics. signoff's own status text reads "
-        "'on the schematic' for those runs all the same, and its values list the netlist as 'schematic'.",
+        "`make check` runs every sign-off configuration. The buffer's gives each of the six leaves a layout, so "
+        "each of its benches simulates the six extracted leaves joined by the schematic `gb_amp`, with its "
+        "estimated wire loads between blocks. A drawn block's own configuration simulates that block extracted "
+        "and the other five as schematics. The macro's simulates the macro extracted whole. signoff's own status "
+        "text reads 'on the schematic' for the runs where any block is a schematic, and its values list the "
+        "netlist as 'schematic' there.",
         "",
     ]
     return lines
@@ -530,7 +537,7 @@ def rejection_section(context):
         "",
         "The supply rejection (PSRR) is the ratio of a small signal on vdd to what it leaves on `out`, with `in` "
         "held at 1.0 V through 1 kOhm and the tester load on `out`. It comes from an AC sweep from 1 kHz to "
-        f"200 MHz in both modes at every corner, with the {run.netlist} and the other five blocks as schematics "
+        f"200 MHz in both modes at every corner, with the {run.netlist} "
         f"(`{run.command}`). The specification sets no limit on it. In dB:",
         "",
     ]
@@ -602,7 +609,7 @@ def model_section(context):
         "",
         "These settling times come from the Verilog-A model (`model/gigbuf.va`), not from transistors, because "
         "records of every pair of levels at every corner are too long for CI. At each corner the model takes the "
-        "parameters that the model bench of the last sign-off run fitted to the extracted core there. That bench "
+        "parameters that the model bench of the last sign-off run fitted to the six extracted leaves there. That bench "
         f"finds the model's settling within {number(fit.worst.value)} % of the transistors' ({fit.worst.where}, "
         f"against the specification's {limit_text(fit.row)} %). The input steps from one level to the other and "
         "back through 1 kOhm with 2 ns edges into the tester load, and each time runs from the start of the source "
@@ -675,7 +682,7 @@ def crossings_section(crossings, locked):
         "## Range crossings",
         "",
         f"The Range crossings record (`{crossings['commands'][1]}`) runs each block's shortest bench "
-        f"({', '.join(crossings['benches'])}) with the extracted core {where}. Of its {crossings['rows']} row figures "
+        f"({', '.join(crossings['benches'])}) with the six leaves extracted {where}. Of its {crossings['rows']} row figures "
         + (f"{len(crossings['missed'])} are missed" if crossings["missed"] else "none is missed")
         + (f", and {crossings['failed']} runs failed." if crossings["failed"] else ", and no run failed."),
     ]
@@ -698,34 +705,41 @@ def crossings_section(crossings, locked):
     return lines
 
 
-def core_section(core, report):
-    checks = report["checks"]
-
-    def item(check):
-        items = checks.get(check, {}).get("items", [])
-        if not items:
-            raise InputError(f"core sign-off report has no {check} item")
-        return items[0]
-
-    margin = core.summaries[0]
-    area = report["figures"].get("gb_core.area_um2")
-    wiring = report["figures"].get("gb_core.wiring_fF")
-    if area is None or wiring is None:
-        raise InputError("core sign-off report has no gb_core.area_um2 or gb_core.wiring_fF")
-    return [
-        "## Drawn core",
+def drawn_section(drawn, reports):
+    lines = [
+        "## Layout",
         "",
-        f"gb_core is drawn with the kit's PCells in {area:.0f} um2, with the pair and the mirror in common "
-        f"centroid and dummies at the row ends. In `{core.run.command}` its DRC gives '{item('drc')['text']}' "
-        f"({item('drc')['status']}) and its LVS '{item('lvs')['text']}' ({item('lvs')['status']}), and the "
-        f"extraction holds {wiring:.0f} fF of wiring. With the extracted core in the schematic buffer, the "
-        f"follower's phase margin is {number(margin.worst.value)} deg at worst ({margin.worst.where}).",
+        "Each block is drawn by its own script with the kit's PCells, and each passes DRC and LVS in its own "
+        "sign-off run. The macro `gigbuf` places the six leaves in two rows around one wiring channel, with its "
+        "pins on the left edge, and its LVS compares the whole hierarchy.",
         "",
-        f"![gb_core layout]({Path(LAYOUT_PICTURE).name})",
+        "| Cell | Area (um2) | Wiring (fF) | DRC | LVS | Row | Worst | Limit | Run |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for source, (cell, report) in zip(drawn, reports):
+        checks = report["checks"]
+        status = {}
+        for check in ("drc", "lvs"):
+            if check not in checks:
+                raise InputError(f"{source.run.command} has no {check} check in its report")
+            status[check] = checks[check]["status"]
+        area = report["figures"].get(f"{cell}.area_um2")
+        wiring = report["figures"].get(f"{cell}.wiring_fF")
+        if area is None or wiring is None:
+            raise InputError(f"{source.run.command} reports no {cell}.area_um2 or {cell}.wiring_fF")
+        for summary in source.summaries:
+            lines.append(f"| {cell} | {area:.0f} | {wiring:.0f} | {status['drc']} | {status['lvs']} | "
+                         f"`{summary.row.name}` | {number(summary.worst.value)} {summary.row.unit} at "
+                         f"{summary.worst.where} | {limit_text(summary.row)} | `{source.run.command}` |")
+    lines += [
         "",
-        "The drawn core, as written by `make layout`.",
+        f"![gigbuf macro layout]({Path(LAYOUT_PICTURE).name})",
+        "",
+        "The macro as written by `make layout`: gb_core, gb_abctl and gb_out above the channel, gb_fold, gb_bias "
+        "and gb_tmctl below it.",
         "",
     ]
+    return lines
 
 
 def not_covered(buffer, crossings):
@@ -734,7 +748,7 @@ def not_covered(buffer, crossings):
         "between levels comes from the model, at the five levels listed, and is only as close to the transistors "
         "as the model row shows. The sign-off noise bench gives one point at 10 kHz, so the spectrum comes from "
         "the datasheet's own sweep. Corners beyond the four locked ones were run only for the Range crossings "
-        "record. The supply rejection has no row and was run at 1.0 V in only, with the extracted core. The "
+        "record. The supply rejection has no row and was run at 1.0 V in only, with the six leaves extracted. The "
         "power-down rows hold the project's own limits, as the specification does not state the power-down.")
     benches = list(dict.fromkeys(summary_of(buffer, name).row.bench for name in POWER_DOWN_ROWS))
     absent = [f"`{bench}`" for bench in benches if bench not in crossings["benches"]]
@@ -751,7 +765,7 @@ def not_covered(buffer, crossings):
 
 
 def document(context):
-    lines = introduction(context["buffer"], context["core"], context["corners"])
+    lines = introduction(context["buffer"], context["drawn"], context["corners"])
     lines += characteristics_section(context)
     lines += rejection_section(context)
     lines += model_section(context)
@@ -761,7 +775,7 @@ def document(context):
     lines += power_down_section(context)
     lines += image(context["made"], "wake")
     lines += testmode_section(context["testmode"])
-    lines += core_section(context["core"], context["core_report"])
+    lines += drawn_section(context["drawn"], context["drawn_reports"])
     lines += crossings_section(context["crossings"], context["corner_names"])
     lines += not_covered(context["buffer"], context["crossings"])
     return "\n".join(lines)
@@ -775,7 +789,14 @@ def main():
     try:
         # every input is read before the first simulation, so that a missing one stops the run at once
         buffer, _, corners = signoff_source(BUFFER_CONFIG, "sign-off")
-        core, core_report, _ = signoff_source(CORE_CONFIG, "core sign-off")
+        drawn, drawn_reports = [], []
+        for config in BLOCK_CONFIGS + [MACRO_CONFIG]:
+            source, report, _ = signoff_source(config, f"{Path(config).stem} sign-off")
+            drawn.append(source)
+            cells = records.drawn_cells(ROOT, config)
+            if len(cells) != 1:
+                raise InputError(f"{config} should draw one cell, and it draws {len(cells)}")
+            drawn_reports.append((cells[0], report))
         corner_names = [corner["name"] for corner in corners]
         testmode = records.read_testmode(ROOT / TESTMODE, corner_names)
         crossings = records.read_crossings(ROOT / CROSSINGS)
@@ -796,10 +817,10 @@ def main():
 
         arguments.out.mkdir(parents=True, exist_ok=True)
         made = curves(buffer, sweep, schematic[0], rejection, corner_names, arguments.out)
-        text = document({"buffer": buffer, "core": core, "schematic": schematic, "sweep": sweep,
+        text = document({"buffer": buffer, "drawn": drawn, "schematic": schematic, "sweep": sweep,
                          "rejection": rejection, "corners": corners, "corner_names": corner_names,
                          "testmode": testmode, "crossings": crossings, "model": model, "made": made,
-                         "core_report": core_report})
+                         "drawn_reports": drawn_reports})
     except InputError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -177,6 +177,9 @@ def rows_of(specs, corners, path, own=False):
     return rows
 
 
+LEAVES = ("gb_bias", "gb_tmctl", "gb_core", "gb_fold", "gb_abctl", "gb_out")
+
+
 def drawn_cells(root, config):
     """Cells that a configuration simulates from their layout, from [[cell]] and [library], includes too."""
     settings = read_toml(Path(root) / config, "configuration")
@@ -208,7 +211,13 @@ def netlist_label(root, config, run_folder, schematic=False):
             raise InputError(f"{run_folder} was run on the schematic but holds {layouts[0].name}")
     if not drawn:
         return "schematic"
-    return "extracted core" if drawn == ["gb_core"] else "extracted " + ", ".join(drawn)
+    if drawn == ["gb_core"]:
+        return "extracted core"
+    if drawn == sorted(LEAVES):
+        return "six leaves extracted"
+    if drawn == ["gigbuf"]:
+        return "macro extracted"
+    return "extracted " + ", ".join(drawn)
 
 
 # values.csv, table.md and report.json

@@ -221,25 +221,40 @@ for net, x in (("vdd", -VDD_X), ("vdd", VDD_X), ("tail", -TAIL_X), ("tail", TAIL
     riser(x, rise[net], land.get(net, ()))
 
 
-# ports
+# ports, each on a Metal3 stub that ends below the cell, where the macro's channel meets it
 
 supply = substrate.strips[0]
 draw("Metal1", supply.left, supply.bottom, supply.right, supply.top)
-label("vss", "Metal1", 0.0, supply.center().y)
-label("vdd", "Metal2", 0.0, vdd_y)
-label("inp", "Metal2", gate_nmos[1].x(2), gate_nmos[1].activ.bottom + 2.5)
-label("inm", "Metal2", gate_nmos[0].x(2), gate_nmos[0].activ.bottom + 4.0)
-label("sw", "Metal2", -SW_X, sw2_y)
-label("swb", "Metal2", SW_X, swb2_y)
-for net, y_net in SELECT.items():
-    label(net, "Metal2", select_x[net], y_net)
-label("ptail", "Metal2", 0.0, ptail_y)
-label("pcas", "Metal2", 0.0, pcas_y)
-label("fold_a", "Metal2", -FOLD_X, pair[0][0].activ.bottom + 1.5)
-label("fold_b", "Metal2", FOLD_X, pair[0][0].activ.bottom + 8.5)
-label("dio", "Metal2", DIO_X, dio)
-label("gp", "Metal2", casc_o.x(1), dio)
-label("cp", "Metal2", sbo.x(1), cp)
+for x in (supply.left + 0.3, supply.right - 0.3):
+    sheet.via1(x, supply.center().y)
+BOTTOM = snap(top.dbbox().bottom - 1.0)
+# net: height of its Metal2 track, where the track ends now, and the stub's x
+PORTS = {
+    "fold_a": (pair[0][0].activ.bottom + 1.5, -FOLD_X, -26.0),
+    "inp": (gate_nmos[1].activ.bottom + 2.5, -IN_X, -28.0),
+    "sela": (SELECT["sela"], select_x["sela"], -30.0),
+    "selab": (SELECT["selab"], select_x["selab"], -32.0),
+    "sw": (sw2_y, -SW_X, -34.0),
+    "dio": (dio, DIO_X, -36.0),
+    "pcas": (pcas_y, 0.0, -38.0),
+    "vss": (supply.center().y, supply.left + 0.3, -40.0),
+    "vdd": (vdd_y, -VDD_X, -42.0),
+    "fold_b": (pair[0][0].activ.bottom + 8.5, FOLD_X, 26.0),
+    "inm": (gate_nmos[0].activ.bottom + 4.0, IN_X, 28.0),
+    "selb": (SELECT["selb"], select_x["selb"], 30.0),
+    "selbb": (SELECT["selbb"], select_x["selbb"], 32.0),
+    "swb": (swb2_y, SW_X, 34.0),
+    "gp": (dio, casc_o.x(7), 36.0),
+    "cp": (cp, casc_o.x(8), 38.0),
+    "ptail": (ptail_y, 0.0, 40.0),
+    "vss ": (supply.center().y, supply.right - 0.3, 42.0),
+    "vdd ": (vdd_y, VDD_X, 44.0),
+}
+for net, (y, end, x) in PORTS.items():
+    track(y, [end, x])
+    sheet.via2(x, y)
+    draw("Metal3", x - 0.19, BOTTOM, x + 0.19, y + 0.2)
+    label(net.strip(), "Metal3", x, BOTTOM + 0.5)
 
 
 # GDS and picture

@@ -260,6 +260,23 @@ def test_layout_in_an_included_configuration_labels_the_extracted_core(tmp_path)
         records.netlist_label(tmp_path, "own.toml", run)
 
 
+@pytest.mark.parametrize("cells, label", [
+    (records.LEAVES, "six leaves extracted"),
+    (("gigbuf",), "macro extracted"),
+    (("gb_fold",), "extracted gb_fold"),
+    (("gb_out", "gb_core"), "extracted gb_core, gb_out"),
+])
+def test_netlist_label_names_what_was_drawn(tmp_path, cells, label):
+    entries = "".join(f'[[cell]]\nname = "{cell}"\nlayout = "{cell}.gds"\n' for cell in cells)
+    (tmp_path / "own.toml").write_text(entries)
+    run = tmp_path / "run"
+    (run / "netlists").mkdir(parents=True)
+    for cell in cells:
+        (run / f"netlists/{cell}.spice").write_text(f"* {cell}, extracted by Magic\n")
+
+    assert records.netlist_label(tmp_path, "own.toml", run) == label
+
+
 def test_own_rows_follow_the_limits_and_are_marked(tmp_path):
     shutil.copy(LIMITS, tmp_path / "limits.toml")
     own = (CASES / "datasheet_power_down.toml").read_text().replace("tests/cases/datasheet_limits.toml", "limits.toml")
@@ -327,14 +344,18 @@ def test_model_parameters_missing_one_fail(tmp_path):
 # the generator
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """A project tree with both sign-off runs from the case files and nothing else."""
+    """A project tree with every sign-off run from the case files and nothing else."""
     (tmp_path / "signoff").mkdir()
     shutil.copy(LIMITS, tmp_path / "signoff/limits.toml")
-    for name in ("gigbuf", "gb_core"):
-        (tmp_path / f"signoff/{name}.toml").write_text('include = "signoff/limits.toml"\n')
+    for name in ("gigbuf", *records.LEAVES, "gigbuf_macro"):
+        cell = {"gigbuf": None, "gigbuf_macro": "gigbuf"}.get(name, name)
+        drawn = f'[library]\ncells = ["{cell}"]\nlayout = "{cell}.gds"\n' if cell else ""
+        (tmp_path / f"signoff/{name}.toml").write_text('include = "signoff/limits.toml"\n' + drawn)
         run = tmp_path / "build/signoff" / name
         (run / "spec").mkdir(parents=True)
         (run / "netlists").mkdir()
+        if cell:
+            (run / f"netlists/{cell}.spice").write_text(f"* {cell}, extracted by Magic\n")
         shutil.copy(VALUES, run / "spec/values.csv")
         shutil.copy(CASES / "datasheet_table.md", run / "spec/table.md")
         shutil.copy(CASES / "datasheet_report.json", run / "report.json")
@@ -346,6 +367,7 @@ def project(tmp_path, monkeypatch):
 @pytest.mark.parametrize("missing, message", [
     ("build/signoff/gigbuf/report.json", "sign-off report .*gigbuf/report.json is missing"),
     ("build/signoff/gb_core/spec/values.csv", "values file .*gb_core/spec/values.csv is missing"),
+    ("build/signoff/gigbuf_macro/report.json", "sign-off report .*gigbuf_macro/report.json is missing"),
     ("doc/testmode.md", "tester readout record .*doc/testmode.md is missing"),
 ])
 def test_generator_names_a_missing_input(project, capsys, missing, message):
