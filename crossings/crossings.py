@@ -132,7 +132,7 @@ def wake_section(lines):
               "beside it. "
               f"`signoff sim {CONFIG} latebias --corner C` raises `en` with no bench current, which arrives "
               "5 us later. Until then `out` must stay where the load holds it. The wake then counts from the "
-              "arrival of the bench current. Both run with the extracted core. A figure outside its budget is "
+              "arrival of the bench current. Both run with the six leaves extracted. A figure outside its budget is "
               f"marked with an asterisk (hysteresis at least {HYSTERESIS_MIN} V, supply peak at most "
               f"{SUPPLY_PEAK_MAX} times the on-state current, `out` held within {HELD_MAX_MV} mV, excursion "
               f"at most {EXCURSION_MAX_MV} mV).", "",
@@ -184,8 +184,8 @@ def main():
              "Each block's shortest bench runs once at each crossing of the ranges that the locked corners "
              "leave out, through `signoff sim` on the configuration `crossings/crossings.toml`, which includes "
              "the buffer's own and adds these corners. The rows are simulated as the buffer's configuration "
-             "has them, with the extracted core, and the headroom on the schematic. The status column is signoff's "
-             "own text, which reads 'on the schematic' while the other five blocks are schematics.", "",
+             "has them, with the six leaves extracted, and the headroom on the schematic. The status column is "
+             "signoff's own text.", "",
              "| Corner | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|",
              "| ss_cold_typ | ss | 3.0 V | 0 C | typical |",
              "| ff_hot | ff | 3.0 V | 105 C | typical |",
