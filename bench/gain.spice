@@ -32,11 +32,6 @@ vload load 0 1.65
 set num_threads=1
 op
 
-* output device currents
-let out_nmos_ua = @n.xdut.xout.xmon.nsg13_hv_nmos[ids]*1e6
-let out_pmos_ua = @n.xdut.xout.xmop.nsg13_hv_pmos[ids]*1e6
-print out_nmos_ua out_pmos_ua
-
 ac dec 10 0.1 100
 let gain = -v(out)/v(inm)
 meas ac dc_gain_db find vdb(gain) at=1

@@ -7,13 +7,62 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.spicerun import SpiceError, run, typical_header  # noqa: E402
 
-# the supply bench is the idle transient, and it also prints the output devices' current
+# the supply bench's idle circuit, with a control block of our own
 IDLE = Path(__file__).resolve().parent / "supply.spice"
+OUTPUT = "xdut.xamp.xout"
+# output device: model, gate, the two channel nets
+DEVICES = {"pmos": ("sg13_hv_pmos", "gp", {"out", "vdd"}), "nmos": ("sg13_hv_nmos", "gn", {"out", "vss"})}
+
+
+def output_fingers(netlist):
+    """Instance names and models of the output devices in gb_out, whether one device or one a finger.
+
+    An extracted gb_out renumbers its devices, so they are found by their nets, not by name.
+    """
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "gb_out"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0] == "+" and lines:
+            lines[-1] += words[1:]
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += [words[0][1:]] + words[1:]
+        elif inside:
+            lines.append(words)
+    found = {kind: [] for kind in DEVICES}
+    for words in lines:
+        if not words[0].lower().startswith("x") or len(words) < 6:
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        for kind, (wanted, gate_net, channel) in DEVICES.items():
+            if model == wanted and gate == gate_net and {drain, source} == channel:
+                found[kind].append((words[0].lower(), model))
+    for kind, fingers in found.items():
+        if not fingers:
+            raise SpiceError(f"no output {kind.upper()} in gb_out of the netlist")
+    return found
+
+
+def control(fingers):
+    probes = {kind: [f"@n.{OUTPUT}.{name}.n{model}[ids]" for name, model in names] for kind, names in fingers.items()}
+    lines = [".control", "set num_threads=1", "save i(vdd) " + " ".join(sum(probes.values(), [])), "tran 10n 20u"]
+    for kind, names in probes.items():
+        for index, probe in enumerate(names):
+            lines.append(f"meas tran i{kind}{index} avg {probe} from=15u to=20u")
+        lines.append(f"let i{kind} = " + " + ".join(f"abs(i{kind}{index})" for index in range(len(names))))
+    lines += ["let iq_ua = 0.5*(ipmos + inmos)*1e6", "print ipmos inmos iq_ua", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def idle_current(header, netlist, folder, name):
     title, body = IDLE.read_text().replace("$ROOT", str(Path.cwd())).split("\n", 1)
-    deck = f"{title}, {name}\n" + header + "\n" + netlist + "\n" + body
+    circuit = body[:body.index(".control")]
+    deck = f"{title}, {name}\n" + header + "\n" + netlist + "\n" + circuit + control(output_fingers(netlist))
     figures = run(deck, folder, name)
     for needed in ("ipmos", "inmos", "iq_ua"):
         if needed not in figures:

@@ -26,13 +26,10 @@ vload load 0 1.65
 .options reltol=1e-4 method=gear gshunt=1e-10
 .control
 set num_threads=1
-save i(vdd) @n.xdut.xamp.xout.xmop.nsg13_hv_pmos[ids] @n.xdut.xamp.xout.xmon.nsg13_hv_nmos[ids]
+save i(vdd)
 tran 10n 20u
 meas tran idd avg i(vdd) from=15u to=20u
-meas tran ipmos avg @n.xdut.xamp.xout.xmop.nsg13_hv_pmos[ids] from=15u to=20u
-meas tran inmos avg @n.xdut.xamp.xout.xmon.nsg13_hv_nmos[ids] from=15u to=20u
 let idd_ua = -idd*1e6
-let iq_ua = 0.5*(abs(ipmos) + abs(inmos))*1e6
-print idd_ua iq_ua
+print idd_ua
 .endc
 .end
