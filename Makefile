@@ -37,7 +37,8 @@ sim: $(PYTHON)
 	done
 
 # the drawn leaves, the project's own rule script on each, their pictures, then the macro with its
-# LEF abstract and a schematic that holds the whole hierarchy for its LVS
+# LEF abstract and a schematic that holds the whole hierarchy for its LVS, without gb_amp's estimated
+# wire loads, which the macro's own extraction replaces
 layout: $(PYTHON)
 	@for cell in $(DRAWN); do \
 		echo "layout: $$cell"; \
@@ -50,7 +51,7 @@ layout: $(PYTHON)
 	rm -f build/lef/gigbuf.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/gigbuf_lef.tcl > build/lef/gigbuf.log 2>&1
 	test -s build/lef/gigbuf.lef
-	cat $(addprefix spice/,$(addsuffix .spice,$(LEAVES)) gb_amp.spice gigbuf.spice) > build/spice/gigbuf_macro.spice
+	cat $(addprefix spice/,$(addsuffix .spice,$(LEAVES)) gb_amp.spice gigbuf.spice) | sed '/cparasitic/d' > build/spice/gigbuf_macro.spice
 
 # the extracted leaves that the buffer's benches simulate, and the extracted macro
 extract: layout
