@@ -8,7 +8,7 @@ CONFIG := signoff/gigbuf.toml
 CORE_CONFIG := signoff/gb_core.toml
 CORE_GDS := build/gds/gb_core.gds
 # the drawn leaves, each by its own script in layout/ into build/gds, with a picture in doc
-DRAWN := gb_core
+DRAWN := gb_core gb_bias gb_tmctl
 MODEL_OSDI := build/model/gigbuf.osdi
 REPORTS := build/signoff/gigbuf/report.json build/signoff/gb_core/report.json
 TT_BENCHES := function supply settle gain stability offset wake
