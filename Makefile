@@ -53,10 +53,12 @@ layout: $(PYTHON)
 	test -s build/lef/gigbuf.lef
 	cat $(addprefix spice/,$(addsuffix .spice,$(LEAVES)) gb_amp.spice gigbuf.spice) | sed '/cparasitic/d' > build/spice/gigbuf_macro.spice
 
-# the extracted leaves that the buffer's benches simulate, and the extracted macro
+# the extracted leaves that the buffer's benches simulate, the extracted macro, and the wiring
+# between blocks against gb_amp's estimates, into doc/wiring.md
 extract: layout
 	signoff extract $(CONFIG) $(DRAWN)
 	signoff extract signoff/gigbuf_macro.toml gigbuf
+	$(PYTHON) layout/wiring.py
 
 # Verilog-A model of gb_amp, for long records; the model bench compiles its own copy
 model: $(MODEL_OSDI)

@@ -17,60 +17,62 @@ top, draw = sheet.top, sheet.draw
 
 # channel tracks on Metal4, from the bottom; the supplies are wide
 
-SUPPLY_WIDTH, SIGNAL_WIDTH, PITCH = 1.2, 0.4, 0.9
+SUPPLY_WIDTH, SIGNAL_WIDTH, PITCH = 1.0, 0.4, 0.8
 TRACKS = ["vss", "en", "swap", "rdy", "off", "offb", "hold", "holdb", "sw", "swb", "sela", "selab", "selb", "selbb",
           "ibias", "nsink", "ncas", "iabn", "iabp", "ptail", "pcas", "fold_a", "fold_b", "dion", "dio", "gn", "gp",
           "cn", "cp", "in", "out", "vdd"]
 # the macro's own pins, at its left edge
 PINS = ["vdd", "vss", "in", "out", "ibias", "swap", "en"]
 
-CHANNEL_BOTTOM = 0.0
-track_y = {}
-y = CHANNEL_BOTTOM + 2.0
+CHANNEL_BOTTOM = 118.92
+track_y, width = {}, {}
+y = CHANNEL_BOTTOM + 1.6
 for net in TRACKS:
-    width = SUPPLY_WIDTH if net in ("vdd", "vss") else SIGNAL_WIDTH
+    width[net] = SUPPLY_WIDTH if net in ("vdd", "vss") else SIGNAL_WIDTH
     if track_y:
-        y += PITCH if width == SIGNAL_WIDTH and previous == SIGNAL_WIDTH else (width + previous) / 2 + 0.5
+        previous = width[TRACKS[len(track_y) - 1]]
+        y += PITCH if width[net] == previous == SIGNAL_WIDTH else (width[net] + previous) / 2 + 0.5
     track_y[net] = snap(y)
-    previous = width
 CHANNEL_TOP = snap(y + SUPPLY_WIDTH / 2 + 0.8)
 
 
-# leaves, each at a fixed place: the lower left corner of its outline, in the macro's coordinates
+# leaves, each at a fixed place: its origin in the macro, and whether it is mirrored top to bottom
 
-# The upper row meets the channel with its lower edge, the lower row with its upper edge.
-UPPER = {"gb_core": 2.0, "gb_abctl": 135.0, "gb_out": 160.0}
-LOWER = {"gb_fold": 2.0, "gb_bias": 210.0, "gb_tmctl": 290.0}
+# The upper row meets the channel with its lower edge, the lower row with its upper edge. gb_tmctl is
+# drawn for the lower row and mirrored into the upper one, where there is room for it.
+UPPER = {"gb_core": (64.21, 149.92, False), "gb_abctl": (131.02, 147.42, False),
+         "gb_out": (174.74, 147.42, False), "gb_tmctl": (287.01, 168.04, True)}
+LOWER = {"gb_fold": (113.84, 1.02, False), "gb_bias": (230.80, 45.10, False)}
 # leaf port to macro net, where the two differ
 RENAME = {"gb_core": {"inp": "in", "inm": "out"}}
 
 
-def leaf(name, x, edge, upper):
-    """Copy the leaf's GDS into this layout and place it; returns its port stubs as (net, x, end y)."""
+def leaf(name, x, y, mirrored, edge, upper):
+    """Copy the leaf's GDS into this layout and place it; returns its outline and its port stubs as (net, x)."""
     source = db.Layout()
     source.read(os.path.join(arguments.leaves, f"{name}.gds"))
     cell = sheet.layout.create_cell(name)
     cell.copy_tree(source.top_cell())
-    box = cell.dbbox()
-    move = db.DTrans(snap(x - box.left), snap(edge - (box.bottom if upper else box.top)))
+    move = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
     top.insert(db.DCellInstArray(cell.cell_index(), move))
-    placed = box.transformed(move)
+    placed = cell.dbbox().transformed(move)
+    if abs((placed.bottom if upper else placed.top) - edge) > 0.001:
+        raise SystemExit(f"gigbuf: {name} does not meet the channel at {edge} um")
     stubs = []
     for shape in cell.shapes(sheet.layout.layer(30, 25)).each():
         if shape.is_text():
             net = RENAME.get(name, {}).get(shape.text.string, shape.text.string)
-            at = move * db.DPoint(shape.dtext.x, shape.dtext.y)
-            stubs.append((net, snap(at.x), placed.bottom if upper else placed.top))
+            stubs.append((net, snap((move * db.DPoint(shape.dtext.x, shape.dtext.y)).x)))
     return placed, stubs
 
 
 outlines, ends = {}, []
-for name, x in UPPER.items():
-    outlines[name], stubs = leaf(name, x, CHANNEL_TOP, True)
-    ends += [(net, x_stub, True) for net, x_stub, _ in stubs]
-for name, x in LOWER.items():
-    outlines[name], stubs = leaf(name, x, CHANNEL_BOTTOM, False)
-    ends += [(net, x_stub, False) for net, x_stub, _ in stubs]
+for name, (x, y, mirrored) in UPPER.items():
+    outlines[name], stubs = leaf(name, x, y, mirrored, CHANNEL_TOP, True)
+    ends += [(net, x_stub, True) for net, x_stub in stubs]
+for name, (x, y, mirrored) in LOWER.items():
+    outlines[name], stubs = leaf(name, x, y, mirrored, CHANNEL_BOTTOM, False)
+    ends += [(net, x_stub, False) for net, x_stub in stubs]
 
 
 # straps: Metal3 down from the upper row, Metal5 up from the lower row, each to its net's track
@@ -103,23 +105,19 @@ for net in PINS:
 for net, xs in reach.items():
     if not xs:
         raise SystemExit(f"gigbuf: no leaf has a port on {net}")
-    half = (SUPPLY_WIDTH if net in ("vdd", "vss") else SIGNAL_WIDTH) / 2
+    half = width[net] / 2
     draw("Metal4", min(xs) - (0 if net in PINS else 0.3), track_y[net] - half, max(xs) + 0.3, track_y[net] + half)
 for net in PINS:
     sheet.label(net, "Metal4", 0.2, track_y[net])
 
 
-# outline, checked against the leaves
+# outline, with half a micron around the leaves; overlaps are left to the macro's DRC and LVS
 
-right = max(box.right for box in outlines.values()) + 2.0
-upper_top = max(outlines[name].top for name in UPPER) + 2.0
-lower_bottom = min(outlines[name].bottom for name in LOWER) - 2.0
-names = list(outlines)
-for i, first in enumerate(names):
-    for second in names[i + 1:]:
-        if outlines[first].enlarged(1.5, 1.5).overlaps(outlines[second]):
-            raise SystemExit(f"gigbuf: {first} and {second} are closer than 3 um")
-draw("prBoundary", 0.0, lower_bottom, right, upper_top)
-print(f"gigbuf: {right:.2f} x {upper_top - lower_bottom:.2f} um, {right * (upper_top - lower_bottom):.0f} um2")
+extent = top.dbbox()
+right, upper_top = snap(extent.right + 0.5), snap(extent.top + 0.5)
+if extent.left < 0 or extent.bottom < 0.5:
+    raise SystemExit(f"gigbuf: shapes below or left of the origin ({extent.left}, {extent.bottom})")
+draw("prBoundary", 0.0, 0.0, right, upper_top)
+print(f"gigbuf: {right:.2f} x {upper_top:.2f} um, {right * upper_top:.0f} um2, channel {CHANNEL_BOTTOM} to {CHANNEL_TOP}")
 
 sheet.write(arguments.gds, arguments.png, width=640)
