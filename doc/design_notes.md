@@ -255,3 +255,20 @@ The head start of the falling edge left the model 13 to 31 % slow on the settle 
 ## Planted faults after the wake sequence
 
 The bias fault (`tests/faults/tail_reference_size.patch`, every ptail mirror at a sixth) used to slow both edges, which the model followed. Now the sinks never reach the ready detector's reference, which comes from the bench current, so the buffer stays held and `out` stays at the load's 1.65 V. It is caught by function_tt. The fault that moves the model is now `tests/faults/miller_cap_area.patch`, the Miller capacitors at half their area. The phase margin falls to 42 deg at ff_cold, and the model follows the transistors there (unity-gain frequency 12.0 MHz and phase margin 45.2 deg on both, model_settling 11.9 % at ff_cold and 3.2 % at tt, `signoff sim signoff/gigbuf.toml model --corner tt,ff_cold --schematic` in a copy of the tree with the patch applied).
+
+## Drawing the other five leaves
+
+Each leaf was drawn by its own script and checked with `signoff run signoff/NAME.toml` (drc, lvs, pex and its row) before it joined the buffer. These failures were met on the way, each found by the kit's DRC deck, LVS or the project's rule script.
+
+- gb_out, M4.d: the Via4 landings under the first bottom plate were lone Metal4 squares of 0.084 um2, because the `out` strap started at the `out` stub. The strap now runs under the whole lower margin of both plates.
+- gb_abctl, M2.d: the Via1 landings on the ties past the ends of the supply tracks were lone Metal2 squares. Each tie's track now spans all of its vias.
+- gb_abctl, M1.a: a dummy's strip carried up to the NWell tie started 0.01 um left of the tie's Metal1 and left a sliver. The tie now starts 0.5 um further left.
+- gb_bias, LU.b: the first floorplan tied the five rows of 12 um sink units only from below and above, which left the middle row 23.1 um from a tie. A full-width tie now runs between the first and second rows, with the ready pull-downs in an equal gap between the second and third, so the array stays symmetric.
+- gb_bias, pSD.b: PMOS units 0.5 um apart leave 0.14 um between the PCells' own pSD, against 0.31 um. One pSD box is drawn over each PMOS row, as in gb_core.
+- gb_bias, NW.e1 and LU.a: after the NWell tie moved into the band to save height, a well edge taken from the ramp device left 0.52 um above the tie, and the ramp and the boost switch were more than 20 um from it. The kit's deck checks LU.a, which the project's rule script does not. The well now follows the tie, which also runs over the small PMOS, with one more vertical tie beside the ramp.
+
+Two simulations of one bench started at the same second in one worktree share the run folder, and one of them reported the schematic leaves and lost its folder. Benches are started one at a time.
+
+## Output devices found by their nets
+
+The supply bench took the output stage's quiescent current from the two output devices by name (`@n.xdut.xamp.xout.xmop...`). The extracted gb_out has one device a finger under new names, so with gb_out drawn the probes read 0 and the gain bench, which printed the same currents, stopped on 'no such device'. The supply bench now measures only the supply, and the iq bench finds the output fingers in gb_out by their nets (gate on `gp` or `gn`, channel between `out` and a rail) in whatever netlist signoff hands it, and sums their currents. At tt it reads 151.86 uA with gb_out extracted against 151.88 uA on the schematic (`signoff sim signoff/gigbuf.toml iq --corner tt`).
