@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), of the plan for the enable pin (R12 to R14), and of the wake sequence and the larger pair (R17 to R23) added the rows below them. No limit was eased.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), of the plan for the enable pin (R12 to R14), of the plan for the drawn leaves and the macro (R15, R16), and of the wake sequence and the larger pair (R17 to R23) added the rows below them. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,16 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - medium
      - The off-state benches feed the bench current from a source of its own. The figure counts the buffer's own pins, and the bench current is printed beside it.
      - Row off_supply with the bench current on and off (``bench_current_ua`` in the off bench's log reads the 10 uA that the short carries), met at every corner and crossing.
+   * - R15
+     - A configuration that lists one drawn leaf gets only that leaf from signoff. The settle, startup and function benches included only ``gb_amp`` and ``gigbuf``, so in ``gb_out``'s, ``gb_bias``'s and ``gb_tmctl``'s own runs the other five leaves were undefined. The macro's schematic ``gigbuf`` holds only the ``gb_amp`` instance, so its LVS had nothing below it.
+     - medium
+     - Every bench includes every leaf schematic ahead of ``gb_amp``, and signoff drops the copies of the cells that a configuration lists. ``make layout`` writes the macro's schematic file from the six leaves, ``gb_amp`` and ``gigbuf``, leaving out ``gb_amp``'s estimated wire loads, which LVS refuses as ideal elements and the macro's extraction replaces.
+     - Each leaf's own configuration (``signoff/gb_fold.toml``, ``gb_out``, ``gb_abctl``, ``gb_bias``, ``gb_tmctl``, with ``gb_core`` before them) and ``signoff/gigbuf_macro.toml`` pass ``signoff run`` in CI (``make check``), with drc, lvs, pex and the one row of each. The macro's planted fault ``tests/faults/macro_strap_wrong_net.patch`` (one stub of gb_fold landed on the wrong track) is caught by its LVS.
+   * - R16
+     - Once gb_fold, gb_bias, gb_tmctl and gb_out are drawn, every bench simulates their extracted layouts and the buffer's configuration runs no LVS, so the planted faults that edit only a schematic no longer reach any simulation and CI fails.
+     - medium
+     - Each circuit fault in a drawn block changes the block's layout script as well as its schematic, and its entry has ``build = "make layout"``: ``sink_switch_phase`` (gb_fold), ``tail_reference_size`` (gb_bias), ``swap_pull_always_on`` and ``hold_ignores_ready`` (gb_tmctl), ``miller_cap_area`` (gb_out). Each patched layout still matches its patched schematic in LVS.
+     - The faults check of ``signoff run signoff/gigbuf.toml`` in CI, with all six leaves drawn: every ``[[fault]]`` moves its row from met to missed.
    * - R17
      - Wake drove the test bus from rail to rail. ``iabn`` came up with ``ptail`` while ``iabp`` was still at vdd, the floating NMOS dragged ``gp`` down, and the tail then ran against sinks that were still off: ``out`` went to 2.26 to 2.45 V and then to within 3 mV of vss before it slewed to its level.
      - high
