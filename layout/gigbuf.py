@@ -42,7 +42,7 @@ CHANNEL_TOP = snap(y + SUPPLY_WIDTH / 2 + 0.8)
 # drawn for the lower row and mirrored into the upper one, where there is room for it.
 UPPER = {"gb_core": (64.21, 149.92, False), "gb_abctl": (131.02, 147.42, False),
          "gb_out": (174.74, 147.42, False), "gb_tmctl": (287.01, 168.04, True)}
-LOWER = {"gb_fold": (113.84, 1.02, False), "gb_bias": (230.80, 45.10, False)}
+LOWER = {"gb_fold": (113.84, 1.02, False), "gb_bias": (230.45, 18.70, False)}
 # leaf port to macro net, where the two differ
 RENAME = {"gb_core": {"inp": "in", "inm": "out"}}
 
