@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/gigbuf.toml
 LEAVES := gb_bias gb_tmctl gb_core gb_fold gb_abctl gb_out
 # the drawn leaves, each by its own script in layout/ into build/gds, with a picture in doc
-DRAWN := gb_core gb_out gb_abctl gb_bias gb_tmctl
+DRAWN := gb_core gb_out gb_abctl gb_bias gb_tmctl gb_fold
 # the buffer with every leaf extracted, each drawn leaf on its own, and the macro
 CONFIGS := $(CONFIG) $(addprefix signoff/,$(addsuffix .toml,$(DRAWN))) signoff/gigbuf_macro.toml
 MACRO_GDS := build/gds/gigbuf.gds

@@ -31,6 +31,9 @@ vload load 0 1.65
 .options reltol=1e-4 gshunt=1e-10
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail (ss_cold with gb_fold alone extracted), the
+* default transient operating point stopped on 'timestep too small'. A 10 ns step over 40 us reaches it.
+optran 1 1 1 10n 40u 0
 foreach mode 0 1
   foreach level 0.2 1.0 1.6
     alterparam swapmode=$mode
