@@ -38,13 +38,13 @@ A PMOS-input folded cascode with cascoded NMOS folding sinks and a cascode PMOS 
 
 ## Blocks
 
-Each block is one hand-written subcircuit in `spice/`. `gb_amp` wires them with the feedback open, and `gigbuf` ties `inm` to `out`.
+Each block is one hand-written subcircuit in `spice/`, and each is drawn (see Layout). `gb_amp` wires them with the feedback open, and `gigbuf` ties `inm` to `out`.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | gb_bias | bench-current diode, mirrors, cascode bias replicas, nsink boost, ready detector, translinear line ramps, power-down and hold pulls | vdd vss ibias ptail pcas ncas nsink iabp iabn rdy off offb hold holdb |
 | gb_tmctl | Schmitt trigger on `en`, pin pull-downs, `off`, `hold` and swap logic, gate selectors | vdd vss swap en rdy sw swb sela selab selb selbb off offb hold holdb |
-| gb_core | tail, input pair, gate selectors, load mirror and its swap switches, PMOS cascodes (drawn) | vdd vss inp inm sw swb sela selab selb selbb ptail pcas fold_a fold_b dio gp cp |
+| gb_core | tail, input pair, gate selectors, load mirror and its swap switches, PMOS cascodes | vdd vss inp inm sw swb sela selab selb selbb ptail pcas fold_a fold_b dio gp cp |
 | gb_fold | folding sinks, their swap switches, NMOS cascodes | vss fold_a fold_b sw swb nsink ncas dion gn cn |
 | gb_abctl | floating class-AB pair, floating source, translinear stacks | vdd vss dio dion gp gn iabp iabn |
 | gb_out | output devices, Miller capacitors, hold pulls and Miller plate clamps | vdd vss gp gn cp cn out hold holdb |
@@ -91,11 +91,25 @@ Outside CI, `make crossings` runs each block's shortest bench at four crossings 
 
 The open items, with their reasons, are listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives every row at every corner, the curves, the tester readout over 200 mismatch samples a corner ([record](doc/testmode.md)) and the settling between levels from the model.
 
-## Drawn core
+## Layout
 
-`make layout` draws `gb_core` (tail, pair, gate switches, load mirror, mirror switches and PMOS cascodes) with the kit's PCells into `build/gds/gb_core.gds`, then checks LU.b and the wide-metal spacing rules with the project's own script (`layout/kit_rules.py`). The cell is 127.4 by 93.2 um (11,876 um2). The pair (320/3 um a side) sits in its own NWell tied to `tail`, eight 40 um units a side in ABBAABBA over BAABBAAB with dummies at both row ends. The mirror (171/4.275 um a side) has six 28.5 um units a side in ABBAAB over BAABBA, also with dummies. The switches are placed so that both halves see the same wiring, and the four selector lines of the gate switches run in the channel between the NMOS and PMOS switch rows. `make layout` also writes the picture below (generated, not drawn by hand).
+Every block is drawn by its own short KLayout script in `layout/` with the kit's PCells, in unit devices in rows, with common centroid and dummies wherever a pair sets offset or a ratio, and substrate ties within 20 um of every N+ area. The scripts share only `layout/shapes.py` (the layer table, vias, straps, gate lines and pin labels), and every coordinate is written in the script that uses it. `make layout` draws the six leaves into `build/gds`, checks each with the project's own rule script (`layout/kit_rules.py`, LU.b and wide-metal spacing), then assembles the macro, writes its LEF abstract with Magic, and writes the schematic that the macro's LVS compares (the six leaves, `gb_amp` without its estimated wire loads, and `gigbuf`). The pictures in `doc/` are written by the same scripts.
 
-![gb_core layout](doc/gb_core_layout.png)
+| Cell | Size (um) | Area (um2) | Drawn as | Own row, worst (limit) |
+|---|---|---|---|---|
+| gb_core | 127.4 x 94.2 | 12,003 | pair (320/3 um a side) in ABBAABBA over BAABBAAB, mirror (171/4.275 um) in ABBAAB over BAABBA, dummies at row ends | core_phase_margin CORE_PM (at least 55 deg) |
+| gb_fold | 226.7 x 118.4 | 26,843 | the two 768/12 um sinks as 32/12 um units in six pairs of rows, ABBA over BAAB, dummies at row ends; switches and cascodes mirrored about the centre | fold_phase_margin FOLD_PM (at least 55 deg) |
+| gb_out | 109.0 x 57.4 | 6,257 | output NMOS and PMOS in rows at the left edge, the two 53 um MIM capacitors side by side over them, wired alike | out_settling OUT_SETTLE (at most 1.5 us) |
+| gb_abctl | 40.8 x 26.2 | 1,069 | floating pair and floating source in common centroid with dummies, each translinear stack on the right edge at the height of the output device it copies | abctl_phase_margin ABCTL_PM (at least 55 deg) |
+| gb_bias | 94.4 x 102.4 | 9,665 | nsink family as 8/12 um units in a point-symmetric array of eight rows, bench-current family as 8/6 um units, ptail legs as 8/2 um units in one row, all in one orientation with dummies | bias_startup BIAS_STARTUP (at most 1 mV) |
+| gb_tmctl | 42.7 x 23.4 | 998 | seventeen NMOS-under-PMOS columns and the two pin pull-downs | tmctl_function TMCTL_FUNCTION (at most 1 mV) |
+| gigbuf (macro) | 329.9 x 242.1 | 79,885 | the six leaves in two rows around one channel | macro_settling MACRO_SETTLE (at most 1.5 us) |
+
+Each leaf's ports end in Metal3 stubs on one edge, the lower edge for gb_core, gb_abctl and gb_out and the upper edge for gb_fold, gb_bias and gb_tmctl. `layout/gigbuf.py` places gb_core, gb_abctl, gb_out and gb_tmctl (mirrored top to bottom) above a wiring channel and gb_fold and gb_bias below it, at fixed coordinates. gb_abctl sits 3 um to the left of gb_out, so each translinear stack is beside the output device that it copies. The channel holds one Metal4 track a net, with the supplies 1 um wide and the signals 0.4 um at a 0.8 um pitch. Stubs from the upper row come down to their tracks in Metal3 and those from the lower row come up in Metal5, so no two straps cross on one layer. The macro's pins (vdd, vss, in, out, ibias, swap, en) are the ends of their tracks on the left edge, in Metal4. The macro is 0.0799 mm2 against a budget of 0.08 mm2.
+
+Each leaf has its own configuration, `signoff/NAME.toml` (kind analog, one locked row), which runs drc, lvs, pex and its row with that leaf extracted and the other five as schematics. `signoff/gigbuf_macro.toml` does the same for the macro, extracted flat, with the lef check and its locked row macro_settling. In `signoff/gigbuf.toml` every leaf has its layout key, so every bench of the buffer simulates the six extracted leaves joined by `gb_amp`. The wire loads in `gb_amp` stand for the wiring between blocks, and were set from the macro's extraction less the leaves' own, rounded up and never below the first estimates (`make extract` writes the comparison into [doc/wiring.md](doc/wiring.md)). The largest are the four gate selector lines (58 to 72 fF), `en` (71 fF) and `sw` and `swb` (56 and 62 fF), which run the length of the channel from gb_tmctl to gb_core and gb_fold. None of them moves while the buffer follows.
+
+![gigbuf macro](doc/gigbuf_layout.png)
 
 ## Model
 
@@ -128,17 +142,17 @@ The Python packages of `requirements.txt` are installed into `.venv` by the firs
 
 ```
 make sim        # the whole buffer at the typical corner, bench by bench
-make layout     # draw gb_core, check LU.b and wide-metal spacing, write its picture
-make extract    # the extracted core, build/extracted/gb_core.spice
+make layout     # draw the six leaves and check them, then the macro, its LEF and its LVS schematic
+make extract    # the extracted leaves and macro into build/extracted, and doc/wiring.md
 make model      # the Verilog-A model, build/model/gigbuf.osdi
-make check      # the tests, the layout, the model, then signoff run on both configurations
+make check      # the tests, the layout, the model, then signoff run on every configuration
 make crossings  # outside CI: range crossings and headroom into doc/crossings.md
 make review     # outside CI: small-step ringing and the offset split by mismatch group
 make testmode   # outside CI: tester readout, 200 samples a corner, into doc/testmode.md
 make datasheet  # outside CI: doc/datasheet.md from the last sign-off runs and the records
 ```
 
-`make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char`. One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`, with the extracted core, or on the schematic with `--schematic`.
+`make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char`. One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`, with the six leaves extracted, or on the schematic with `--schematic`.
 
 ## Layout of the repository
 
@@ -148,7 +162,7 @@ make datasheet  # outside CI: doc/datasheet.md from the last sign-off runs and t
 | `bench/` | ngspice testbenches, and the iq and model command benches (the model's own decks in `bench/model/`) |
 | `model/` | the Verilog-A model and its subcircuit wrapper |
 | `measure/` | offset extractor, settling-time finder, small-step overshoot, loop-gain margins, noise contributors, model fit, raw-file and figure readers |
-| `layout/` | the core's floorplan script and the own rule script |
+| `layout/` | one drawing script a leaf, the macro's script and its LEF script, the shared shapes, the own rule script and the wiring record |
 | `crossings/` | the configuration and scripts of the range crossings |
 | `testmode/` | the tester readout, run outside CI |
 | `datasheet/` | the datasheet generator and its noise sweep |

@@ -272,3 +272,16 @@ Two simulations of one bench started at the same second in one worktree share th
 ## Output devices found by their nets
 
 The supply bench took the output stage's quiescent current from the two output devices by name (`@n.xdut.xamp.xout.xmop...`). The extracted gb_out has one device a finger under new names, so with gb_out drawn the probes read 0 and the gain bench, which printed the same currents, stopped on 'no such device'. The supply bench now measures only the supply, and the iq bench finds the output fingers in gb_out by their nets (gate on `gp` or `gn`, channel between `out` and a rail) in whatever netlist signoff hands it, and sums their currents. At tt it reads 151.86 uA with gb_out extracted against 151.88 uA on the schematic (`signoff sim signoff/gigbuf.toml iq --corner tt`).
+
+## The macro and its area
+
+The first floorplan put gb_fold, gb_bias and gb_tmctl below the channel and came to 418 by 249 um (0.104 mm2), because gb_bias was drawn 138.6 um wide and the lower row ran to 408 um while the upper row needed only 283 um. Any leaf can be mirrored top to bottom, which moves its port edge to the other side, so gb_tmctl went into the upper row, mirrored, and gb_bias was redrawn 94.4 um wide and 102.4 um tall. The macro is now 329.9 by 242.1 um (0.0799 mm2), against 0.08 mm2. The redraw met two failures of its own:
+
+- The NMOS ramp's gate end cap, 0.18 um past its Activ, overlapped the end caps of the next row's gates. Overlapping poly merges, so DRC said nothing and LVS found vss, nsink and iabn shorted. The ramp moved down by 0.3 um.
+- The two pSD boxes of the PMOS row were 0.14 um apart, and the small PMOS devices' own pSD 0.24 um apart (pSD.b). One pSD is drawn over the whole row and one over the small devices.
+
+The macro places each leaf by its origin and checks only that the leaf meets the channel. Overlaps are left to the macro's DRC and LVS, because the planted bias fault draws XMpref 32 um wider than the leaf's outline, and `make layout` must still build the macro under that fault even though the buffer's runs never use it.
+
+## Stability at ss_cold with gb_fold alone extracted
+
+In gb_fold's own configuration (gb_fold extracted, the other five leaves as schematics) the stability bench's operating point at ss_cold failed Newton, gmin stepping, source stepping and then ngspice's transient operating point, on 'timestep too small' at `ibias`. With all six leaves extracted the same bench converged at once, and 500 iterations (`itl1`), KLU and a nodeset of the power-down and hold lines did not help. The transient operating point with a 10 ns step over 40 us (`optran 1 1 1 10n 40u 0`) reaches it, and the margins agree with the all-extracted run within 0.05 deg (64.08 against 64.13 deg at ss_cold with 30 pF, `signoff sim signoff/gb_fold.toml stability --corner ss_cold` in a copy of the tree). The bench now sets it, and it acts only where the three usual methods fail.
