@@ -4,11 +4,20 @@ Each block's own script decides where every device and wire goes, at coordinates
 Nothing here places or routes: a Sheet only draws the shape it is asked for, where it is asked.
 Run the scripts with $PYTHON_EXE, whose klayout module has the kit's PCells.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+# and removes them again, so two scripts importing it at once (fault builds run side by side) break
+# each other. Each run gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import klayout.lay as lay  # noqa: E402
