@@ -96,9 +96,14 @@ build/signoff/%/report.json: | $(PYTHON) $(MACRO_GDS)
 test: $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
-# every configuration runs even after one fails, and the target fails if any did
+# The buffer's run is the longest, so the drawn cells' and the macro's runs go beside it, one at a
+# time, and its log follows theirs. Every configuration runs even after one fails, and the target
+# fails if any did.
 check: test layout model
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; \
+	signoff run $(CONFIG) > build/check-gigbuf.log 2>&1 & buffer=$$!; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$buffer || status=1; cat build/check-gigbuf.log; exit $$status
 
 clean:
 	rm -rf build

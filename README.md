@@ -61,31 +61,33 @@ A test bus is shared, so a buffer that is not selected must let go of the pad. W
 
 ## Results
 
-Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with 30 fixed-seed mismatch samples for the offset rows, and the worst value over those corners is given. The extracted-core column comes from `signoff run signoff/gigbuf.toml` in `make check`, where every bench simulates the drawn core's extracted netlist (capacitance only) with the other five blocks as schematics. The schematic column comes from `signoff sim signoff/gigbuf.toml BENCH --corner C --schematic`, bench by bench. Both were run on the circuit as committed. signoff's own status text reads 'met on the schematic' for the extracted-core runs too, because five of the six blocks stay schematics, while the netlist it simulates for the core is the extracted one (`build/signoff/gigbuf/netlists/gb_core.spice`).
+Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold (3.0 V, 0 C) and ff_cold (3.6 V, 0 C), with 30 fixed-seed mismatch samples for the offset rows, and the worst value over those corners is given. The figures come from `signoff run signoff/gigbuf.toml` in `make check`, where every bench simulates the six extracted leaves (capacitance only) joined by `gb_amp` with its wire loads between blocks, on the circuit as committed.
 
-| Row | Limit | Schematic | Extracted core | Where (extracted) |
-|---|---|---|---|---|
-| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 1.72 mV | 1.40 mV | ss_hot |
-| Test-mode readback error, every sample | within 0.5 mV | 0.038 mV | 0.051 mV | ss_hot |
-| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 96.2 dB | 96.2 dB | ss_hot, 0.3 V |
-| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 60.5 deg | 60.8 deg | ff_cold, 30 pF |
-| Gain margin, same cases | at least 10 dB | 19.7 dB | 21.3 dB | ff_cold, 5 pF |
-| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.311 us | 0.312 us | ss_hot |
-| Supply current, in and out at 1.65 V | at most 500 uA | 410.0 uA | 410.2 uA | tt |
-| Output quiescent current over typical | 0.5 to 2 | 0.91 to 1.12 | 0.91 to 1.12 | ss_cold, ff_cold |
-| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.012 mV | 0.041 mV | ss_hot |
-| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | 0.0054 mV | ss_hot |
-| Model against transistors, settling time | within 15% | 13.1% | 12.1% | ff_cold |
-| Powered down, current into vdd, en and swap | at most 1 uA | 0.0019 uA | 0.0030 uA | ss_hot |
-| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.23 nA | 0.23 nA | ss_hot |
-| Wake from en rising, to 1 mV | at most 10 us | 1.08 us | 1.08 us | ss_hot |
-| Wake, out beyond the span between 1.65 V and its final level | at most 100 mV | 12.9 mV | 16.8 mV | ss_cold |
-| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 28.8 nV/rtHz | 28.7 nV/rtHz | ss_hot |
-| Offset 3-sigma (stretch) | at most 3 mV | 1.72 mV | 1.40 mV | ss_hot |
+| Row | Limit | Six leaves extracted | Where |
+|---|---|---|---|
+| Input offset, 3-sigma, 1.0 V in | at most 6 mV | 1.46 mV | ss_hot |
+| Test-mode readback error, every sample | within 0.5 mV | 0.057 mV | ss_hot |
+| Open-loop DC gain, 0.3 / 1.0 / 1.6 V out | at least 75 dB | 96.3 dB | ss_hot, 0.3 V |
+| Phase margin, 5 pF and 30 pF, both modes, 0.2 / 1.0 / 1.6 V in | at least 55 deg | 60.5 deg | ff_cold, 30 pF |
+| Gain margin, same cases | at least 10 dB | 22.6 dB | ff_cold, 30 pF |
+| Settling of a 0.3 to 1.5 V step and return to 1 mV | at most 1.5 us | 0.313 us | ss_hot |
+| Supply current, in and out at 1.65 V | at most 500 uA | 410.2 uA | tt |
+| Output quiescent current over typical | 0.5 to 2 | 0.91 to 1.12 | ss_cold, ff_cold |
+| Staircase in both modes, settled error (tt row and every-corner row) | at most 1 mV | 0.037 mV | ss_hot |
+| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | ss_hot |
+| Model against transistors, settling time | within 15% | 12.8% | ff_cold |
+| Powered down, current into vdd, en and swap | at most 1 uA | 0.0035 uA | ss_hot |
+| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.23 nA | ss_hot |
+| Wake from en rising, to 1 mV | at most 10 us | 1.15 us | ss_hot |
+| Wake, out beyond the span between 1.65 V and its final level | at most 100 mV | 25.7 mV | ss_cold |
+| Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 28.2 nV/rtHz | ss_hot |
+| Offset 3-sigma (stretch) | at most 3 mV | 1.46 mV | ss_hot |
 
-The four power-down and wake rows are the project's own, beside the specification's. The wake bench runs fast `en` edges at 0.2 and 1.6 V in, a second wake after 10 us off, one after a 50 ns off pulse and a 20 us `en` ramp at 1.0 V in, and the excursion counts the power-downs between them too. It also prints each sink's current when `rdy` rises over its working current, 1.22 to 1.25 at the four corners, and the largest 100 ns mean of the supply current during the ramp over the on-state current, 1.26 to 1.27.
+The slew rate of the settle bench's step is at least 6.34 V/us rising and 5.10 V/us falling (both at ss_hot). The specification states the offset, the readback and the noise on schematic transistors. `make datasheet` runs those three benches on the schematic too, and the [datasheet](doc/datasheet.md) gives both.
 
-The drawn core has a row of its own in `signoff/gb_core.toml`: the follower's phase margin with the extracted core is at least 60.8 deg (ff_cold, 30 pF, limit 55 deg). Its DRC is clean and its LVS matches. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
+The four power-down and wake rows are the project's own, beside the specification's. The wake bench runs fast `en` edges at 0.2 and 1.6 V in, a second wake after 10 us off, one after a 50 ns off pulse and a 20 us `en` ramp at 1.0 V in, and the excursion counts the power-downs between them too. It also prints each sink's current when `rdy` rises over its working current, and the largest 100 ns mean of the supply current during the ramp over the on-state current.
+
+Each drawn leaf and the macro have a row of their own in their own configurations, given under Layout. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
 
 Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges (the power-down rows and wake included, and wake once more at ss_cold), the `en` thresholds and a bench current that arrives after `en` at every corner and crossing, and the headroom deck at every corner, and writes `doc/crossings.md`. The output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
 

@@ -285,3 +285,7 @@ The macro places each leaf by its origin and checks only that the leaf meets the
 ## Stability at ss_cold with gb_fold alone extracted
 
 In gb_fold's own configuration (gb_fold extracted, the other five leaves as schematics) the stability bench's operating point at ss_cold failed Newton, gmin stepping, source stepping and then ngspice's transient operating point, on 'timestep too small' at `ibias`. With all six leaves extracted the same bench converged at once, and 500 iterations (`itl1`), KLU and a nodeset of the power-down and hold lines did not help. The transient operating point with a 10 ns step over 40 us (`optran 1 1 1 10n 40u 0`) reaches it, and the margins agree with the all-extracted run within 0.05 deg (64.08 against 64.13 deg at ss_cold with 30 pF, `signoff sim signoff/gb_fold.toml stability --corner ss_cold` in a copy of the tree). The bench now sets it, and it acts only where the three usual methods fail.
+
+## Fault builds side by side
+
+In the first full sign-off with every leaf drawn, two of the five planted faults of the buffer were not judged: their builds (`make layout` in signoff's copies, run side by side) stopped while importing the kit's PCell library, on a missing `/tmp/via_stack_code_pre.py`. The library writes its preprocessed modules under fixed names in the temporary folder and removes them after import, so two imports at once remove each other's files. `layout/shapes.py` now gives each run a temporary folder of its own before the import, and four drawings of gb_tmctl started together all finish.
