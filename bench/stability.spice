@@ -29,10 +29,20 @@ cload out 0 {cload}
 vload load 0 1.65
 
 .options reltol=1e-4 gshunt=1e-10
+
+* First guess at the operating point, from the buffer with every leaf extracted at tt. With gb_fold
+* extracted alone (192 sink fingers beside schematic blocks) no search finds the point without it.
+.nodeset v(in)={vin} v(inm)={vin} v(out)={vin} v(ibias)=0.81 v(xdut.nsink)=0.73 v(xdut.ncas)=1.05
+.nodeset v(xdut.fold_a)=0.29 v(xdut.fold_b)=0.29 v(xdut.gn)=0.74 v(xdut.cn)=0.3 v(xdut.dion)=0.76
+.nodeset v(xdut.iabp)=1.16 v(xdut.iabn)={vdd-1.64} v(xdut.ptail)={vdd-0.94} v(xdut.pcas)={vdd-1.28}
+.nodeset v(xdut.gp)={vdd-0.91} v(xdut.cp)={vdd-0.39} v(xdut.dio)={vdd-0.96}
+.nodeset v(xdut.off)=0 v(xdut.offb)={vdd} v(xdut.hold)=0 v(xdut.holdb)={vdd} v(xdut.rdy)={vdd}
+.nodeset v(xdut.sw)={swapmode*vdd} v(xdut.swb)={(1-swapmode)*vdd}
+
 .control
 set num_threads=1
-* Where Newton, gmin and source stepping all fail (ss_cold with gb_fold alone extracted), the
-* default transient operating point stopped on 'timestep too small'. A 10 ns step over 40 us reaches it.
+* Where Newton, gmin and source stepping still fail from that guess, the transient operating point
+* with its default 100 ns step stopped on 'timestep too small'. A 10 ns step over 40 us reaches it.
 optran 1 1 1 10n 40u 0
 foreach mode 0 1
   foreach level 0.2 1.0 1.6

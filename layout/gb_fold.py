@@ -2,7 +2,7 @@
 import argparse
 import os
 
-from shapes import Sheet, db, snap
+from shapes import Sheet, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 parser = argparse.ArgumentParser()
@@ -19,7 +19,7 @@ STUB = 1.0     # port stubs past every other shape on the upper edge
 sheet = Sheet("gb_fold")
 top = sheet.top
 draw, device, activ = sheet.draw, sheet.device, sheet.activ
-track, strap, riser, stack = sheet.track, sheet.strap, sheet.riser, sheet.stack
+track, strap, riser = sheet.track, sheet.strap, sheet.riser
 gate_line, tie_dummy, label = sheet.gate_line, sheet.tie_dummy, sheet.label
 
 
@@ -147,6 +147,8 @@ for net, x in (("vss", -VSS_X), ("vss", VSS_X), ("fold_a", -FOLD_X), ("fold_b", 
     riser(x, rise[net], land.get(net, ()))
 for x in (-NSINK_X, NSINK_X):
     riser(x, [], land["nsink"])
+for x, y_net in ((DION_X, drain), (GN_X, drain), (CN_X, cn)):
+    riser(x, [y_net])
 
 
 # thick oxide
@@ -164,8 +166,6 @@ stubs = [("vss", -VSS_X, rise["vss"][0]), ("vss", VSS_X, rise["vss"][0]),
          ("dion", DION_X, drain), ("gn", GN_X, drain), ("cn", CN_X, cn)]
 stubs += [(net, x, y_net) for net, risers in gate_risers.items() for x, y_net in risers]
 for net, x, bottom in stubs:
-    if net in ("dion", "gn", "cn"):
-        sheet.via2(x, bottom)
     draw("Metal3", x - 0.19, bottom - 0.2, x + 0.19, edge)
     label(net, "Metal3", x, edge - 0.5)
 

@@ -266,6 +266,8 @@ Each leaf was drawn by its own script and checked with `signoff run signoff/NAME
 - gb_bias, LU.b: the first floorplan tied the five rows of 12 um sink units only from below and above, which left the middle row 23.1 um from a tie. A full-width tie now runs between the first and second rows, with the ready pull-downs in an equal gap between the second and third, so the array stays symmetric.
 - gb_bias, pSD.b: PMOS units 0.5 um apart leave 0.14 um between the PCells' own pSD, against 0.31 um. One pSD box is drawn over each PMOS row, as in gb_core.
 - gb_bias, NW.e1 and LU.a: after the NWell tie moved into the band to save height, a well edge taken from the ramp device left 0.52 um above the tie, and the ramp and the boost switch were more than 20 um from it. The kit's deck checks LU.a, which the project's rule script does not. The well now follows the tie, which also runs over the small PMOS, with one more vertical tie beside the ramp.
+- gb_fold, M2.b: with 0.3 um between the switch cells, the two fold tracks of the top row ended 0.20 um apart over the middle switches. The switch row keeps 0.5 um gaps.
+- gb_fold, balance: in the first version fold_b ran next to the gate bar in both rows of a pair, and the extraction read 125 against 116 fF to nsink and 46.8 against 56.6 fF to vss. The same track order in both rows of a pair balances them (116.3 and 116.1 fF to nsink).
 
 Two simulations of one bench started at the same second in one worktree share the run folder, and one of them reported the schematic leaves and lost its folder. Benches are started one at a time.
 
@@ -282,9 +284,9 @@ The first floorplan put gb_fold, gb_bias and gb_tmctl below the channel and came
 
 The macro places each leaf by its origin and checks only that the leaf meets the channel. Overlaps are left to the macro's DRC and LVS, because the planted bias fault draws XMpref 32 um wider than the leaf's outline, and `make layout` must still build the macro under that fault even though the buffer's runs never use it.
 
-## Stability at ss_cold with gb_fold alone extracted
+## Stability with gb_fold alone extracted
 
-In gb_fold's own configuration (gb_fold extracted, the other five leaves as schematics) the stability bench's operating point at ss_cold failed Newton, gmin stepping, source stepping and then ngspice's transient operating point, on 'timestep too small' at `ibias`. With all six leaves extracted the same bench converged at once, and 500 iterations (`itl1`), KLU and a nodeset of the power-down and hold lines did not help. The transient operating point with a 10 ns step over 40 us (`optran 1 1 1 10n 40u 0`) reaches it, and the margins agree with the all-extracted run within 0.05 deg (64.08 against 64.13 deg at ss_cold with 30 pF, `signoff sim signoff/gb_fold.toml stability --corner ss_cold` in a copy of the tree). The bench now sets it, and it acts only where the three usual methods fail.
+In gb_fold's own configuration (gb_fold extracted, the other five leaves as schematics) the stability bench found no operating point in 6 of its 8 runs: Newton, gmin stepping, source stepping and ngspice's transient operating point all failed, the last on 'timestep too small' at `ibias`. With all six leaves extracted, or with the core alone, the same bench converges at once. The extracted fold holds the point, since seeded with the schematic's voltages it converges to it. What breaks the search is the count of sink devices: the extraction gives one device a finger, 192 in all, and 192 hand-written single fingers fail the same way, while the same width as 48 or 96 devices converges. No solver option helped on its own (itl1, gminsteps, srcsteps, gmin, gshunt, vntol, abstol, gear, KLU, a nodeset of the logic lines alone). The bench now gives a first guess for the bias, folding, output and logic nodes, taken from the all-extracted operating point at tt with the rails' offsets written against vdd, and sets ngspice's transient operating point to a 10 ns step over 40 us (`optran`) for the cases where the guess is not enough. At ss_cold those cases still end in the transient operating point, which signoff notes. In the all-extracted runs the guess changes nothing that was found before.
 
 ## Fault builds side by side
 
