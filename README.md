@@ -89,7 +89,7 @@ The four power-down and wake rows are the project's own, beside the specificatio
 
 Each drawn leaf and the macro have a row of their own in their own configurations, given under Layout. The extracted offset reads lower than the schematic's because the extracted netlist has one device a finger, and the kit's length mismatch, drawn once a device whatever its size, averages over the fingers (see the design notes).
 
-Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges (the power-down rows and wake included, and wake once more at ss_cold), the `en` thresholds and a bench current that arrives after `en` at every corner and crossing, and the headroom deck at every corner, and writes `doc/crossings.md`. The output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item.
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the ranges (the power-down rows and wake included, and wake once more at ss_cold), the `en` thresholds and a bench current that arrives after `en` at every corner and crossing, and the headroom deck at every corner, and writes `doc/crossings.md`. The output NMOS at 0.2 V out keeps only 3 to 43 mV against a budget of 50 mV, which is an open item. With the six leaves extracted, the hysteresis deck stops at ss_cold on 'timestep too small' as `en` falls, so the `en` thresholds there are missing from the record (an open item too); they are met at the other seven corners and crossings with 0.80 to 0.96 V of hysteresis.
 
 The open items, with their reasons, are listed in `signoff/pending`. The [datasheet](doc/datasheet.md) gives every row at every corner, the curves, the tester readout over 200 mismatch samples a corner ([record](doc/testmode.md)) and the settling between levels from the model.
 
@@ -99,17 +99,17 @@ Every block is drawn by its own short KLayout script in `layout/` with the kit's
 
 | Cell | Size (um) | Area (um2) | Drawn as | Own row, worst (limit) |
 |---|---|---|---|---|
-| gb_core | 127.4 x 94.2 | 12,003 | pair (320/3 um a side) in ABBAABBA over BAABBAAB, mirror (171/4.275 um) in ABBAAB over BAABBA, dummies at row ends | core_phase_margin CORE_PM (at least 55 deg) |
-| gb_fold | 226.7 x 118.4 | 26,843 | the two 768/12 um sinks as 32/12 um units in six pairs of rows, ABBA over BAAB, dummies at row ends; switches and cascodes mirrored about the centre | fold_phase_margin FOLD_PM (at least 55 deg) |
-| gb_out | 109.0 x 57.4 | 6,257 | output NMOS and PMOS in rows at the left edge, the two 53 um MIM capacitors side by side over them, wired alike | out_settling OUT_SETTLE (at most 1.5 us) |
-| gb_abctl | 40.8 x 26.2 | 1,069 | floating pair and floating source in common centroid with dummies, each translinear stack on the right edge at the height of the output device it copies | abctl_phase_margin ABCTL_PM (at least 55 deg) |
-| gb_bias | 94.4 x 102.4 | 9,665 | nsink family as 8/12 um units in a point-symmetric array of eight rows, bench-current family as 8/6 um units, ptail legs as 8/2 um units in one row, all in one orientation with dummies | bias_startup BIAS_STARTUP (at most 1 mV) |
-| gb_tmctl | 42.7 x 23.4 | 998 | seventeen NMOS-under-PMOS columns and the two pin pull-downs | tmctl_function TMCTL_FUNCTION (at most 1 mV) |
-| gigbuf (macro) | 329.9 x 242.1 | 79,885 | the six leaves in two rows around one channel | macro_settling MACRO_SETTLE (at most 1.5 us) |
+| gb_core | 127.4 x 94.2 | 12,003 | pair (320/3 um a side) in ABBAABBA over BAABBAAB, mirror (171/4.275 um) in ABBAAB over BAABBA, dummies at row ends | core_phase_margin 60.8 deg at ff_cold (at least 55 deg) |
+| gb_fold | 226.7 x 118.4 | 26,843 | the two 768/12 um sinks as 32/12 um units in six pairs of rows, ABBA over BAAB, dummies at row ends; switches and cascodes mirrored about the centre | fold_phase_margin 60.3 deg at ff_cold (at least 55 deg) |
+| gb_out | 109.0 x 57.4 | 6,257 | output NMOS and PMOS in rows at the left edge, the two 53 um MIM capacitors side by side over them, wired alike | out_settling 0.311 us at ss_hot (at most 1.5 us) |
+| gb_abctl | 40.8 x 26.2 | 1,069 | floating pair and floating source in common centroid with dummies, each translinear stack on the right edge at the height of the output device it copies | abctl_phase_margin 60.4 deg at ff_cold (at least 55 deg) |
+| gb_bias | 94.4 x 102.4 | 9,665 | nsink family as 8/12 um units in a point-symmetric array of eight rows, bench-current family as 8/6 um units, ptail legs as 8/2 um units in one row, all in one orientation with dummies | bias_startup 0.0054 mV at ss_hot (at most 1 mV) |
+| gb_tmctl | 42.7 x 23.4 | 998 | seventeen NMOS-under-PMOS columns and the two pin pull-downs | tmctl_function 0.012 mV at ss_hot (at most 1 mV) |
+| gigbuf (macro) | 329.9 x 242.1 | 79,885 | the six leaves in two rows around one channel | macro_settling 0.313 us at ss_hot (at most 1.5 us) |
 
 Each leaf's ports end in Metal3 stubs on one edge, the lower edge for gb_core, gb_abctl and gb_out and the upper edge for gb_fold, gb_bias and gb_tmctl. `layout/gigbuf.py` places gb_core, gb_abctl, gb_out and gb_tmctl (mirrored top to bottom) above a wiring channel and gb_fold and gb_bias below it, at fixed coordinates. gb_abctl sits 3 um to the left of gb_out, so each translinear stack is beside the output device that it copies. The channel holds one Metal4 track a net, with the supplies 1 um wide and the signals 0.4 um at a 0.8 um pitch. Stubs from the upper row come down to their tracks in Metal3 and those from the lower row come up in Metal5, so no two straps cross on one layer. The macro's pins (vdd, vss, in, out, ibias, swap, en) are the ends of their tracks on the left edge, in Metal4. The macro is 0.0799 mm2 against a budget of 0.08 mm2.
 
-Each leaf has its own configuration, `signoff/NAME.toml` (kind analog, one locked row), which runs drc, lvs, pex and its row with that leaf extracted and the other five as schematics. `signoff/gigbuf_macro.toml` does the same for the macro, extracted flat, with the lef check and its locked row macro_settling. In `signoff/gigbuf.toml` every leaf has its layout key, so every bench of the buffer simulates the six extracted leaves joined by `gb_amp`. The wire loads in `gb_amp` stand for the wiring between blocks, and were set from the macro's extraction less the leaves' own, rounded up and never below the first estimates (`make extract` writes the comparison into [doc/wiring.md](doc/wiring.md)). The largest are the four gate selector lines (58 to 72 fF), `en` (71 fF) and `sw` and `swb` (56 and 62 fF), which run the length of the channel from gb_tmctl to gb_core and gb_fold. None of them moves while the buffer follows.
+Each leaf has its own configuration, `signoff/NAME.toml` (kind analog, one locked row), which runs drc, lvs, pex and its row with that leaf extracted and the other five as schematics. The rows in the table above come from those runs in `make check`, worst over the four corners. `signoff/gigbuf_macro.toml` does the same for the macro, extracted flat, with the lef check and its locked row macro_settling. In `signoff/gigbuf.toml` every leaf has its layout key, so every bench of the buffer simulates the six extracted leaves joined by `gb_amp`. The wire loads in `gb_amp` stand for the wiring between blocks, and were set from the macro's extraction less the leaves' own, rounded up and never below the first estimates (`make extract` writes the comparison into [doc/wiring.md](doc/wiring.md)). The largest are the four gate selector lines (58 to 72 fF), `en` (71 fF) and `sw` and `swb` (56 and 62 fF), which run the length of the channel from gb_tmctl to gb_core and gb_fold. None of them moves while the buffer follows.
 
 ![gigbuf macro](doc/gigbuf_layout.png)
 

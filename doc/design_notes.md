@@ -291,3 +291,7 @@ In gb_fold's own configuration (gb_fold extracted, the other five leaves as sche
 ## Fault builds side by side
 
 In the first full sign-off with every leaf drawn, two of the five planted faults of the buffer were not judged: their builds (`make layout` in signoff's copies, run side by side) stopped while importing the kit's PCell library, on a missing `/tmp/via_stack_code_pre.py`. The library writes its preprocessed modules under fixed names in the temporary folder and removes them after import, so two imports at once remove each other's files. `layout/shapes.py` now gives each run a temporary folder of its own before the import, and four drawings of gb_tmctl started together all finish.
+
+## Hysteresis deck at ss_cold
+
+`make crossings` with the six leaves extracted ran every row at the crossings, but the hysteresis deck stopped at ss_cold 43.5 us in, on 'timestep too small' at `ibias`, as `en` fell through the trigger and `off` began to short the bench diode. The same deck with trapezoidal integration in place of gear finished there in a scratch copy of the run (1.88 V rising, 1.02 V falling, 0.86 V of hysteresis), but it was not rerun at the other corners, so the committed deck and the record still use gear and the item stays open in `signoff/pending`.
