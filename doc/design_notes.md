@@ -101,7 +101,7 @@ Worst figure of each row over tt, ss_hot, ss_cold and ff_cold with both changes 
 
 The summed cascode gm in the output branch is 4.25 to 4.4 times that of one pair device at every corner. The rising edge slews at 4.98 V/us at ss_hot, as it did before both changes, against a budget of 5 V/us.
 
-The sinks were later shortened to 640/10 um at the same W/L, to cut the gate charge on nsink for the wake from power-down. The margins in the table above move by 2 mV or less, the offset 3-sigma at ss_hot reads 2.19 mV and the noise 31.8 nV/rtHz. The record "Input noise at 10 kHz: three attempts" (section "Size of the sinks") gives the figures.
+The sinks were later shortened to 640/10 um at the same W/L, to cut the gate charge on nsink for the wake from power-down. The margins in the table above move by 2 mV or less, the offset 3-sigma at ss_hot reads 2.19 mV and the noise 31.8 nV/rtHz. The record "Input noise at 10 kHz: three attempts" (section "Size of the sinks") gives the figures. They went back to 768/12 um with the larger pair (see "Larger pair and mirror"), once the ready signal no longer waited on the sinks' gate charge.
 
 ## Degenerated sinks out of replica headroom
 

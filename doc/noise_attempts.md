@@ -107,7 +107,7 @@ Neither attempt reaches 30 nV/rtHz within the headroom and supply limits, so we 
 | 512/8 um | 9,730 um2 | 26.42 | 32.86 | 25.18 | 23.84 | 2.29 mV |
 | 384/6 um | 5,470 um2 | 28.16 | 34.96 | 26.89 | 25.39 | 2.47 mV |
 
-Noise is in nV/rtHz, from the noise bench, and the offset from the offset bench (30 samples), both on the schematic. Every size meets the 3 mV offset stretch row, but only 640/10 um and longer stay within the offset budget of 0.75 mV sigma (0.730 mV, against 0.763 mV for 512/8 um). We took 640/10 um (ng = 80), with XMsink, XMpcas_n and XMiabp at 80/10 um. That is 31% less gate charge on nsink, for 0.57 nV/rtHz more at ss_hot.
+Noise is in nV/rtHz, from the noise bench, and the offset from the offset bench (30 samples), both on the schematic. Every size meets the 3 mV offset stretch row, but only 640/10 um and longer stay within the offset budget of 0.75 mV sigma (0.730 mV, against 0.763 mV for 512/8 um). We took 640/10 um (ng = 80), with XMsink, XMpcas_n and XMiabp at 80/10 um. That is 31% less gate charge on nsink, for 0.57 nV/rtHz more at ss_hot. The sinks later went back to 768/12 um, with the larger pair and the wake sequence that no longer waits on their gate charge.
 
 Every row with the kept sizes, worst over the four corners (schematic, each bench run at its own corners by `signoff sim signoff/gigbuf.toml BENCH --schematic -j 3`):
 
