@@ -40,6 +40,9 @@ vload load 0 1.65
 .options reltol=1e-4 abstol=1e-12 method=gear gshunt=1e-12 itl1=500 itl2=200
 .control
 set num_threads=1
+* With the swap pull-down fault at ff_cold, Newton, gmin and source stepping failed and the transient
+* operating point stopped on 'timestep too small' with its default 100 ns step. A 10 ns step reaches it.
+optran 1 1 1 10n 40u 0
 save i(vdd) i(ven) i(vswap) i(vbench)
 tran 10n 60u
 
