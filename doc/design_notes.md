@@ -288,6 +288,10 @@ The macro places each leaf by its origin and checks only that the leaf meets the
 
 In gb_fold's own configuration (gb_fold extracted, the other five leaves as schematics) the stability bench found no operating point in 6 of its 8 runs: Newton, gmin stepping, source stepping and ngspice's transient operating point all failed, the last on 'timestep too small' at `ibias`. With all six leaves extracted, or with the core alone, the same bench converges at once. The extracted fold holds the point, since seeded with the schematic's voltages it converges to it. What breaks the search is the count of sink devices: the extraction gives one device a finger, 192 in all, and 192 hand-written single fingers fail the same way, while the same width as 48 or 96 devices converges. No solver option helped on its own (itl1, gminsteps, srcsteps, gmin, gshunt, vntol, abstol, gear, KLU, a nodeset of the logic lines alone). The bench now gives a first guess for the bias, folding, output and logic nodes, taken from the all-extracted operating point at tt with the rails' offsets written against vdd, and sets ngspice's transient operating point to a 10 ns step over 40 us (`optran`) for the cases where the guess is not enough. At ss_cold those cases still end in the transient operating point, which signoff notes. In the all-extracted runs the guess changes nothing that was found before.
 
+## Off-state operating point under the swap fault
+
+With the six leaves extracted, the planted swap pull-down fault left the off bench at ff_cold without an operating point: Newton, gmin stepping, source stepping and ngspice's transient operating point at its default 100 ns step all failed, so the row gave no value there and signoff did not count the fault as caught, although the other three corners read 7.9 uA and more. A shunt of 1e-10 S on every node converges at once (12.3 uA), but it would add its own current to the nanoampere figures that the bench measures, so the bench keeps 1e-12 S and sets the transient operating point to a 10 ns step over 40 us, which reaches 12.0 uA in a copy of that run.
+
 ## Fault builds side by side
 
 In the first full sign-off with every leaf drawn, two of the five planted faults of the buffer were not judged: their builds (`make layout` in signoff's copies, run side by side) stopped while importing the kit's PCell library, on a missing `/tmp/via_stack_code_pre.py`. The library writes its preprocessed modules under fixed names in the temporary folder and removes them after import, so two imports at once remove each other's files. `layout/shapes.py` now gives each run a temporary folder of its own before the import, and four drawings of gb_tmctl started together all finish.
