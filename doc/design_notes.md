@@ -290,7 +290,7 @@ In gb_fold's own configuration (gb_fold extracted, the other five leaves as sche
 
 ## Off-state operating point under the swap fault
 
-With the six leaves extracted, the planted swap pull-down fault left the off bench at ff_cold without an operating point: Newton, gmin stepping, source stepping and ngspice's transient operating point at its default 100 ns step all failed, so the row gave no value there and signoff did not count the fault as caught, although the other three corners read 7.9 uA and more. A shunt of 1e-10 S on every node converges at once (12.3 uA), but it would add its own current to the nanoampere figures that the bench measures, so the bench keeps 1e-12 S and sets the transient operating point to a 10 ns step over 40 us, which reaches 12.0 uA in a copy of that run.
+With the six leaves extracted, the planted swap pull-down fault left the off bench at ff_cold without an operating point: Newton, gmin stepping, source stepping and ngspice's transient operating point at its default 100 ns step all failed, so the row gave no value there and signoff did not count the fault as caught. A shunt of 1e-10 S on every node converges at once (12.3 uA), but it would add its own current to the nanoampere figures that the bench measures, so the bench keeps 1e-12 S and sets the transient operating point to a 10 ns step over 40 us, which reaches 12.0 uA in a copy of that run.
 
 ## Fault builds side by side
 
