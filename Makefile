@@ -26,7 +26,7 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-# device curves for sizing, into build/char
+# sg13_hv and sg13_lv device curves for sizing, into build/char and build/char/lv
 char: $(PYTHON)
 	$(PYTHON) char/characterize.py --out build/char
 

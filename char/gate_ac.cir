@@ -1,5 +1,5 @@
-* sg13_hv gate capacitance from the AC gate current, tt at 27 C
-.lib ${models}/cornerMOShv.lib mos_tt
+* sg13_${flavour} gate capacitance from the AC gate current, tt at 27 C
+.lib ${models}/${library} ${section}
 .temp 27
 
 vtop top 0 ${vtop}
@@ -7,8 +7,8 @@ vdn dn 0 ${vds}
 vdp dp 0 ${vdp}
 vgn gn 0 dc ${vgn} ac 1
 vgp gp 0 dc ${vgp} ac 1
-xn dn gn 0 0 sg13_hv_nmos w=${width}u l=${length}u ng=1
-xp dp gp top top sg13_hv_pmos w=${width}u l=${length}u ng=1
+xn dn gn 0 0 ${nmos} w=${width}u l=${length}u ng=1
+xp dp gp top top ${pmos} w=${width}u l=${length}u ng=1
 
 .control
 set num_threads=1

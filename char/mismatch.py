@@ -4,15 +4,8 @@ import math
 
 import numpy as np
 
-from char.spice import DEVICES, VDS, VTOP, CharacterizationError, bias, column, read_table, vector
+from char.spice import DEVICES, CharacterizationError, bias, column, read_table, vector
 
-# device, W (um), L (um), fingers
-PAIRS = (
-    ("nmos", 20.0, 2.0, 2),
-    ("nmos", 5.0, 1.0, 1),
-    ("pmos", 20.0, 2.0, 2),
-    ("pmos", 5.0, 1.0, 1),
-)
 MISMATCH_SAMPLES = 30
 PAIR_OVERDRIVE = 0.2
 PAIR_PARAMS = ("ids", "gm", "delvto")
@@ -34,48 +27,53 @@ def pair_bias(curves, device, length):
     return float(curve["vth"][index] + PAIR_OVERDRIVE)
 
 
-def pair_drives(curves):
-    return {pair_name(device, width, length): pair_bias(curves, device, length) for device, width, length, _ in PAIRS}
+def pair_drives(flavour, curves):
+    return {
+        pair_name(device, width, length): pair_bias(curves, device, length)
+        for device, width, length, _ in flavour.pairs
+    }
 
 
-def task(paths, runs, seed, drives):
+def task(flavour, paths, runs, seed, drives):
     lines = []
     vectors = []
-    for device, width, length, fingers in PAIRS:
+    for device, width, length, fingers in flavour.pairs:
         name = pair_name(device, width, length)
         drain, source = ("dn", "0") if device == "nmos" else ("dp", "top")
-        lines.append(f"vg{name} g{name} 0 {bias(device, drives[name], 0)[0]:.4f}")
+        lines.append(f"vg{name} g{name} 0 {bias(flavour, device, drives[name], 0)[0]:.4f}")
         for side in "ab":
             instance = f"x{name}{side}"
             lines.append(
-                f"{instance} {drain} g{name} {source} {source} sg13_hv_{device} "
+                f"{instance} {drain} g{name} {source} {source} {flavour.subcircuit(device)} "
                 f"w={width:g}u l={length:g}u ng={fingers}"
             )
-            vectors += [vector(instance, device, param) for param in PAIR_PARAMS]
+            vectors += [vector(flavour, instance, device, param) for param in PAIR_PARAMS]
     fields = dict(
+        flavour=flavour.name,
+        section=flavour.mismatch_section,
         seed=seed,
-        vtop=VTOP,
-        vds=VDS,
-        vdp=bias("pmos", 0, VDS)[1],
+        vtop=flavour.rail,
+        vds=flavour.vds,
+        vdp=bias(flavour, "pmos", 0, flavour.vds)[1],
         instances="\n".join(lines),
         vectors=" ".join(vectors),
     )
     return (paths, runs / f"pair_{seed:02d}", "pair.cir", fields, ["pair.txt"])
 
 
-def tasks(paths, runs, seeds, drives):
-    return [task(paths, runs, seed, drives) for seed in range(1, seeds + 1)]
+def tasks(flavour, paths, runs, seeds, drives):
+    return [task(flavour, paths, runs, seed, drives) for seed in range(1, seeds + 1)]
 
 
-def parse(folders, drives, sigmas):
-    samples = {pair_name(*pair[:3]): [] for pair in PAIRS}
+def parse(flavour, folders, drives, sigmas):
+    samples = {pair_name(*pair[:3]): [] for pair in flavour.pairs}
     for folder in folders:
         path = folder / "pair.txt"
         table = read_table(path)
-        for device, width, length, _ in PAIRS:
+        for device, width, length, _ in flavour.pairs:
             name = pair_name(device, width, length)
             value = {
-                (side, param): column(table, vector(f"x{name}{side}", device, param), path)[0]
+                (side, param): column(table, vector(flavour, f"x{name}{side}", device, param), path)[0]
                 for side in "ab"
                 for param in PAIR_PARAMS
             }
@@ -91,7 +89,7 @@ def parse(folders, drives, sigmas):
             )
 
     results = []
-    for device, width, length, fingers in PAIRS:
+    for device, width, length, fingers in flavour.pairs:
         name = pair_name(device, width, length)
         data = np.array(samples[name])
         sigma_vgs = data[:, 0].std(ddof=1)
@@ -131,15 +129,15 @@ def parse(folders, drives, sigmas):
     return results
 
 
-def summary(pairs, sigmas):
+def summary(flavour, pairs, sigmas):
     lines = []
     add = lines.append
     add("## Mismatch")
     add("")
     add(
-        "The kit's mismatch section (`mos_tt_mismatch`) draws, per device, a threshold shift `delvto`, "
+        f"The kit's mismatch section (`{flavour.mismatch_section}`) draws, per device, a threshold shift `delvto`, "
         "a mobility factor `factuo` and absolute width and length offsets. "
-        "The first two scale with 1/sqrt(W L). Their one-sigma values in `sg13g2_moshv_mismatch.lib` are:"
+        f"The first two scale with 1/sqrt(W L). Their one-sigma values in `{flavour.mismatch_file}` are:"
     )
     add("")
     add("| device | delvto (mV um) | factuo (% um) | dW (nm) | dL (nm) |")
@@ -152,7 +150,7 @@ def summary(pairs, sigmas):
         )
     add("")
     add(
-        f"A pair of equal devices shares gate, source and drain (|Vds| = {VDS:g} V) at tt and 27 C, "
+        f"A pair of equal devices shares gate, source and drain (|Vds| = {flavour.vds:g} V) at tt and 27 C, "
         f"with |Vgs| set {PAIR_OVERDRIVE * 1e3:g} mV above the model's vth. "
         f"Every sample is one operating point with a fixed `.option seed` (1 to {pairs[0]['samples']}). "
         "The offset of a sample is the current difference over the mean gm, which equals the Vgs difference "

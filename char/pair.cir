@@ -1,5 +1,5 @@
-* sg13_hv matched pairs, mismatch seed ${seed}
-.lib ${models}/cornerMOShv.lib mos_tt_mismatch
+* sg13_${flavour} matched pairs, mismatch seed ${seed}
+.lib ${models}/${library} ${section}
 .option seed=${seed}
 .temp 27
 

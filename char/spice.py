@@ -10,11 +10,8 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 
-# devices and bias shared by every deck
 DEVICES = ("nmos", "pmos")
 WIDTH_UM = 10.0
-VTOP = 3.3
-VDS = 0.8
 
 RUN_TIMEOUT_S = 120
 
@@ -32,7 +29,8 @@ def run_deck(paths, folder, template, fields, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    deck = Template((HERE / template).read_text()).substitute(models=paths["models"], **fields)
+    text = (HERE / template).read_text()
+    deck = Template(text).substitute(models=paths["models"], library=paths["library"], **fields)
     (folder / "deck.cir").write_text(deck)
 
     # ngspice reads .spiceinit from the working directory, so each run folder gets its own
@@ -95,12 +93,12 @@ def column(table, name, path):
     return table[key]
 
 
-def vector(instance, device, param):
-    return f"@n.{instance}.nsg13_hv_{device}[{param}]"
+def vector(flavour, instance, device, param):
+    return f"@n.{instance}.{flavour.model(device)}[{param}]"
 
 
-def bias(device, vgs, vds):
+def bias(flavour, device, vgs, vds):
     """Gate and drain node voltages for a bias given in magnitudes, with the PMOS source at the top rail."""
     if device == "nmos":
         return vgs, vds
-    return VTOP - vgs, VTOP - vds
+    return flavour.rail - vgs, flavour.rail - vds

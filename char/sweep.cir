@@ -1,7 +1,7 @@
-* sg13_hv ${device} gate sweep, ${corner} at ${temp} C
-.lib ${models}/cornerMOShv.lib mos_${corner}
+* sg13_${flavour} ${device} gate sweep, ${corner} at ${temp} C
+.lib ${models}/${library} ${section}
 .temp ${temp}
-.option reltol=1e-6 abstol=1e-15
+.option reltol=1e-6 abstol=${abstol}
 
 vtop top 0 ${vtop}
 vd d 0 ${vd}

@@ -10,13 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from char.spice import DEVICES, VDS, VTOP, WIDTH_UM, CharacterizationError, bias, column, read_table, vector
+from char.spice import DEVICES, WIDTH_UM, CharacterizationError, bias, column, read_table, vector
 
-LENGTHS_UM = (0.5, 1.0, 2.0)
-CORNERS = (("tt", 27), ("ss", 105))
-CASES = tuple((device, corner, temp) for device in DEVICES for corner, temp in CORNERS)
 VDS_STEP = 0.01
-VGS_START, VGS_STOP, VGS_STEP = 0.2, 2.0, 0.01
+VGS_STEP = 0.01
 GMID_TARGETS = (6, 8, 10, 12, 15, 18)
 VTH_CURRENT_UA_UM = 0.1
 PLOT_FLOOR_UA_UM = 1e-3
@@ -30,30 +27,41 @@ FUG_TOLERANCE = 1e-3
 FD_FLOOR_UA_UM = 1e-3
 
 
-def swept_lengths(minimum):
-    return {device: [max(length, minimum[device]) for length in LENGTHS_UM] for device in DEVICES}
+def cases(flavour):
+    return tuple((device, corner, temp) for device in DEVICES for corner, temp in flavour.corners)
+
+
+def swept_lengths(flavour, minimum):
+    return {device: [max(length, minimum[device]) for length in flavour.lengths_um] for device in DEVICES}
+
+
+def sweep_steps(flavour):
+    return int(round((flavour.vgs_stop - flavour.vgs_start) / VGS_STEP)) + 1
 
 
 # Gate sweeps
 
-def task(paths, runs, device, lengths, corner, temp):
+def task(flavour, paths, runs, device, lengths, corner, temp):
     source = "0" if device == "nmos" else "top"
     instances = "\n".join(
-        f"xm{index} d g {source} {source} sg13_hv_{device} w={WIDTH_UM:g}u l={length:g}u ng=1"
+        f"xm{index} d g {source} {source} {flavour.subcircuit(device)} w={WIDTH_UM:g}u l={length:g}u ng=1"
         for index, length in enumerate(lengths)
     )
     vectors = " ".join(
-        vector(f"xm{index}", device, param) for index in range(len(lengths)) for param in SWEEP_PARAMS
+        vector(flavour, f"xm{index}", device, param) for index in range(len(lengths)) for param in SWEEP_PARAMS
     )
-    vg_start, vd_start = bias(device, VGS_START, VDS - VDS_STEP)
-    vg_stop, vd_stop = bias(device, VGS_STOP, VDS + VDS_STEP)
+    vg_start, vd_start = bias(flavour, device, flavour.vgs_start, flavour.vds - VDS_STEP)
+    vg_stop, vd_stop = bias(flavour, device, flavour.vgs_stop, flavour.vds + VDS_STEP)
     sign = 1 if device == "nmos" else -1
     fields = dict(
+        flavour=flavour.name,
+        section=flavour.corner_section(corner),
         device=device,
         corner=corner,
         temp=temp,
-        vtop=VTOP,
-        vd=bias(device, 0, VDS)[1],
+        vtop=flavour.rail,
+        vd=f"{bias(flavour, device, 0, flavour.vds)[1]:.4f}",
+        abstol=f"{flavour.abstol:g}",
         vg_start=f"{vg_start:.4f}",
         vg_stop=f"{vg_stop:.4f}",
         vg_step=f"{sign * VGS_STEP:g}",
@@ -66,25 +74,28 @@ def task(paths, runs, device, lengths, corner, temp):
     return (paths, runs / f"sweep_{device}_{corner}", "sweep.cir", fields, ["sweep.txt"])
 
 
-def tasks(paths, runs, lengths):
-    return [task(paths, runs, device, lengths[device], corner, temp) for device, corner, temp in CASES]
+def tasks(flavour, paths, runs, lengths):
+    return [
+        task(flavour, paths, runs, device, lengths[device], corner, temp)
+        for device, corner, temp in cases(flavour)
+    ]
 
 
-def parse_sweep(folder, device, lengths, corner, temp):
+def parse_sweep(flavour, folder, device, lengths, corner, temp):
     path = folder / "sweep.txt"
     table = read_table(path)
-    steps = int(round((VGS_STOP - VGS_START) / VGS_STEP)) + 1
+    steps = sweep_steps(flavour)
     scale = table["v-sweep"]
     if len(scale) != 3 * steps:
         raise CharacterizationError(f"{path}: {len(scale)} rows, expected {3 * steps}")
-    vgs = np.abs(bias(device, 0, 0)[0] - scale[:steps])
-    if not np.allclose(vgs, np.linspace(VGS_START, VGS_STOP, steps), atol=1e-6):
+    vgs = np.abs(bias(flavour, device, 0, 0)[0] - scale[:steps])
+    if not np.allclose(vgs, np.linspace(flavour.vgs_start, flavour.vgs_stop, steps), atol=1e-6):
         raise CharacterizationError(f"{path}: gate sweep is not the one requested")
 
     curves = []
     for index, length in enumerate(lengths):
         raw = {
-            param: column(table, vector(f"xm{index}", device, param), path).reshape(3, steps)
+            param: column(table, vector(flavour, f"xm{index}", device, param), path).reshape(3, steps)
             for param in SWEEP_PARAMS
         }
         middle = {param: values[1] for param, values in raw.items()}
@@ -119,13 +130,13 @@ def parse_sweep(folder, device, lengths, corner, temp):
     return curves
 
 
-def parse(folders, lengths):
-    """Curves of the CASES folders, ordered by device, length and corner."""
+def parse(flavour, folders, lengths):
+    """Curves of the sweep folders, ordered by device, length and corner."""
     curves = []
-    for folder, (device, corner, temp) in zip(folders, CASES, strict=True):
-        curves += parse_sweep(folder, device, lengths[device], corner, temp)
+    for folder, (device, corner, temp) in zip(folders, cases(flavour), strict=True):
+        curves += parse_sweep(flavour, folder, device, lengths[device], corner, temp)
     order = {device: index for index, device in enumerate(DEVICES)}
-    corner_order = {corner: index for index, (corner, _) in enumerate(CORNERS)}
+    corner_order = {corner: index for index, (corner, _) in enumerate(flavour.corners)}
     curves.sort(key=lambda c: (order[c["device"]], c["length"], corner_order[c["corner"]]))
     return curves
 
@@ -181,22 +192,28 @@ def at_gm_id(curve, target):
     return None
 
 
-def threshold(curve):
+def vgs_at_density(curve, density):
     log_current = np.log(curve["id_per_w"])
     if not np.all(np.diff(log_current) > 0):
         raise CharacterizationError(
             f"{curve['device']} L={curve['length']:g} {curve['corner']}: current is not monotonic in Vgs"
         )
-    target = math.log(VTH_CURRENT_UA_UM)
+    target = math.log(density)
     if not log_current[0] <= target <= log_current[-1]:
-        raise CharacterizationError(f"{curve['device']} L={curve['length']:g}: sweep misses {VTH_CURRENT_UA_UM} uA/um")
-    vgs = float(np.interp(target, log_current, curve["vgs"]))
+        raise CharacterizationError(
+            f"{curve['device']} L={curve['length']:g} {curve['corner']}: sweep misses {density:g} uA/um"
+        )
+    return float(np.interp(target, log_current, curve["vgs"]))
+
+
+def threshold(curve):
+    vgs = vgs_at_density(curve, VTH_CURRENT_UA_UM)
     return vgs, float(np.interp(vgs, curve["vgs"], curve["vth"]))
 
 
 # Outputs
 
-def write_points(curves, path):
+def write_points(flavour, curves, path):
     fields = [
         ("device", "device", "{}"),
         ("corner", "corner", "{}"),
@@ -229,7 +246,7 @@ def write_points(curves, path):
                     if name == "w_um":
                         value = WIDTH_UM
                     elif name == "vds_abs_v":
-                        value = VDS
+                        value = flavour.vds
                     elif isinstance(curve[key], np.ndarray):
                         value = curve[key][index]
                     else:
@@ -238,7 +255,7 @@ def write_points(curves, path):
                 writer.writerow(row)
 
 
-def plot(curves, out):
+def plot(flavour, curves, out):
     figures = [
         ("gm_id_vs_id_w.png", "id_per_w", "gm_id", "Id/W (uA/um)", "gm/Id (1/V)", "log", "linear"),
         ("gm_gds_vs_gm_id.png", "gm_id", "gm_gds", "gm/Id (1/V)", "gm/gds", "linear", "log"),
@@ -247,7 +264,7 @@ def plot(curves, out):
         ("vgs_vs_id_w.png", "id_per_w", "vgs", "Id/W (uA/um)", "|Vgs| (V)", "log", "linear"),
     ]
     colors = {length: f"C{index}" for index, length in enumerate(sorted({c["length"] for c in curves}))}
-    styles = {"tt": "-", "ss": "--"}
+    styles = {"tt": "-", "ss": "--", "ff": ":"}
     for filename, x_key, y_key, x_label, y_label, x_scale, y_scale in figures:
         figure, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
         for axis, device in zip(axes, DEVICES):
@@ -263,7 +280,7 @@ def plot(curves, out):
                     linewidth=1.2,
                     label=f"L={curve['length']:g} um, {curve['corner']} {curve['temp']} C",
                 )
-            axis.set_title(f"sg13_hv_{device}, W={WIDTH_UM:g} um, |Vds|={VDS:g} V", fontsize=9)
+            axis.set_title(f"{flavour.subcircuit(device)}, W={WIDTH_UM:g} um, |Vds|={flavour.vds:g} V", fontsize=9)
             axis.set_xscale(x_scale)
             axis.set_yscale(y_scale)
             axis.set_xlabel(x_label)
@@ -280,20 +297,41 @@ def engineering(value, digits=3):
     return f"{float(f'{value:.{digits}g}'):g}"
 
 
-def summary(curves, worst, lengths, minimum):
+def listing(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def density_table(flavour, curves):
+    densities = [f"{density:g}" for density in flavour.densities_ua_um]
+    lines = ["", "## Gate drive at fixed current density", ""]
+    lines.append(
+        f"The |Vgs| that sets Id/W to {listing(densities)} uA/um, interpolated in log(Id/W) along the sweep."
+    )
+    lines.append("")
+    lines.append("| device | L (um) | corner | " + " | ".join(f"{d} uA/um (V)" for d in densities) + " |")
+    lines.append("| :--- | ---: | :--- |" + " ---: |" * len(densities))
+    for curve in curves:
+        values = " | ".join(f"{vgs_at_density(curve, d):.3f}" for d in flavour.densities_ua_um)
+        lines.append(f"| {curve['device']} | {curve['length']:g} | {curve['corner']} {curve['temp']} C | {values} |")
+    return lines
+
+
+def summary(flavour, curves, worst, lengths, minimum):
     """Summary lines from the sweep conditions up to the finite-difference rows of the check table."""
     lines = []
     add = lines.append
+    vds = flavour.vds
+    corners = listing([f"{corner} at {temp} C" for corner, temp in flavour.corners])
     add(
-        f"The thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos` are swept at W = {WIDTH_UM:g} um, ng = 1 and "
-        f"|Vds| = {VDS:g} V, with |Vgs| from {VGS_START:g} to {VGS_STOP:g} V in {VGS_STEP * 1e3:g} mV steps. "
-        f"Source and bulk are tied (to ground for the NMOS, to a {VTOP:g} V rail for the PMOS). "
-        "The corners are tt at 27 C and ss at 105 C from `cornerMOShv.lib` with the PSP 103.6 OSDI models."
+        f"The {flavour.oxide}-oxide devices `{flavour.subcircuit('nmos')}` and `{flavour.subcircuit('pmos')}` "
+        f"are swept at W = {WIDTH_UM:g} um, ng = 1 and |Vds| = {vds:g} V, "
+        f"with |Vgs| from {flavour.vgs_start:g} to {flavour.vgs_stop:g} V in {VGS_STEP * 1e3:g} mV steps. "
+        f"Source and bulk are tied (to ground for the NMOS, to a {flavour.rail:g} V rail for the PMOS). "
+        f"The corners are {corners} from `{flavour.library}` with the PSP 103.6 OSDI models."
     )
     add("")
     for device in DEVICES:
-        values = [f"{length:g}" for length in lengths[device]]
-        listed = ", ".join(values[:-1]) + " and " + values[-1]
+        listed = listing([f"{length:g}" for length in lengths[device]])
         add(
             f"The {device.upper()} lengths are {listed} um, "
             f"and the kit's minimum for this device is {minimum[device]:g} um."
@@ -303,7 +341,8 @@ def summary(curves, worst, lengths, minimum):
     add("")
     add(
         "Every value comes from the model's own operating-point output, read per point during the DC sweep "
-        "(for example `@n.xm0.nsg13_hv_nmos[gm]`). Id is the channel current `ids`, so junction leakage is left out. "
+        f"(for example `{vector(flavour, 'xm0', 'nmos', 'gm')}`). "
+        "Id is the channel current `ids`, so junction leakage is left out. "
         "Vdsat is the model's `vdss` and Vth is its `vth` at the actual bias."
     )
     add("")
@@ -321,7 +360,7 @@ def summary(curves, worst, lengths, minimum):
     )
     for device in DEVICES:
         add("")
-        add(f"### sg13_hv_{device}")
+        add(f"### {flavour.subcircuit(device)}")
         add("")
         add("| L (um) | corner | gm/Id (1/V) | Id/W (uA/um) | \\|Vgs\\| (V) | Vdsat (V) | gm/gds | fT (MHz) |")
         add("| ---: | :--- | ---: | ---: | ---: | ---: | ---: | ---: |")
@@ -351,20 +390,22 @@ def summary(curves, worst, lengths, minimum):
     for curve in curves:
         vgs, vth = threshold(curve)
         add(f"| {curve['device']} | {curve['length']:g} | {curve['corner']} {curve['temp']} C | {vgs:.3f} | {vth:.3f} |")
-    tt_vth = [threshold(c)[0] for c in curves if c["corner"] == "tt"]
-    ss_vth = [threshold(c)[0] for c in curves if c["corner"] == "ss"]
-    if all(slow < typical for slow, typical in zip(ss_vth, tt_vth)):
+    typical = [threshold(c)[0] for c in curves if c["corner"] == "tt"]
+    slow = [(c["temp"], threshold(c)[0]) for c in curves if c["corner"] == "ss"]
+    if slow and all(vgs < reference for (_, vgs), reference in zip(slow, typical, strict=True)):
         add("")
         add(
-            "Note that every threshold is lower at ss and 105 C than at tt and 27 C, because the fall with "
+            f"Note that every threshold is lower at ss and {slow[0][0]} C than at tt and 27 C, because the fall with "
             "temperature outweighs the slow-corner shift. A fixed |Vgs| near threshold therefore gives more "
             "current in this corner than at tt."
         )
+    if flavour.densities_ua_um:
+        lines += density_table(flavour, curves)
     add("")
     add("## Checks")
     add("")
     add(
-        f"The sweep is repeated at |Vds| = {VDS - VDS_STEP:g} and {VDS + VDS_STEP:g} V. "
+        f"The sweep is repeated at |Vds| = {vds - VDS_STEP:g} and {vds + VDS_STEP:g} V. "
         "The model's gm is compared with Id times the central difference of ln(Id) over Vgs, "
         "and its gds with the central difference of the drain terminal current `ide` over Vds. "
         "The model's gds includes the drain junction conductance, which is noticeable only in weak inversion "
