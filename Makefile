@@ -14,8 +14,11 @@ MACRO_GDS := build/gds/gigbuf.gds
 MODEL_OSDI := build/model/gigbuf.osdi
 REPORTS := $(patsubst signoff/%.toml,build/signoff/%/report.json,$(CONFIGS))
 TT_BENCHES := function supply settle gain stability offset wake
+# the 1.2 V buffer, on its schematic
+LV_CONFIG := signoff/gigbuf_lv.toml
+LV_BENCHES := function supply settle gain stability offset startup iq
 
-.PHONY: all venv char sim layout extract model crossings review testmode datasheet test check clean
+.PHONY: all venv char sim sim-lv review-lv layout extract model crossings review testmode datasheet test check clean
 
 all: check
 
@@ -35,6 +38,18 @@ sim: $(PYTHON)
 	@for bench in $(TT_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# the 1.2 V buffer at the typical corner
+sim-lv: $(PYTHON)
+	@for bench in $(LV_BENCHES); do \
+		signoff sim $(LV_CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# outside CI: Vds - Vdsat of every stacked device of the 1.2 V buffer at 0.25 V, vdd/2 and vdd - 0.25 V
+# out, and the input range where both pairs conduct, at every corner
+review-lv: $(PYTHON)
+	signoff sim crossings/gigbuf_lv.toml headroom --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --at level=-1,0,1
+	signoff sim crossings/gigbuf_lv.toml overlap --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic
 
 # the drawn leaves, the project's own rule script on each, their pictures, then the macro with its
 # LEF abstract and a schematic that holds the whole hierarchy for its LVS, without gb_amp's estimated
@@ -96,13 +111,13 @@ build/signoff/%/report.json: | $(PYTHON) $(MACRO_GDS)
 test: $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
-# The buffer's run is the longest, so the drawn cells' and the macro's runs go beside it, one at a
-# time, and its log follows theirs. Every configuration runs even after one fails, and the target
-# fails if any did.
+# The buffer's run is the longest, so the drawn cells', the macro's and the 1.2 V buffer's runs go
+# beside it, one at a time, and its log follows theirs. Every configuration runs even after one fails,
+# and the target fails if any did.
 check: test layout model
 	@mkdir -p build; status=0; \
 	signoff run $(CONFIG) > build/check-gigbuf.log 2>&1 & buffer=$$!; \
-	for config in $(filter-out $(CONFIG),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(LV_CONFIG); do signoff run $$config || status=1; done; \
 	wait $$buffer || status=1; cat build/check-gigbuf.log; exit $$status
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), of the plan for the enable pin (R12 to R14), of the plan for the drawn leaves and the macro (R15, R16), and of the wake sequence and the larger pair (R17 to R23) added the rows below them. No limit was eased.
+The plan was reviewed before any circuit was drawn, by reading and hand calculation against the requirements. Every fault that was found is listed below with the change it led to and the run that covers it. A second review of the plan added S1. Later reviews of the landed schematic (C1, C2), of the plan for the drawn core and the model (R8 to R11), of the plan for the enable pin (R12 to R14), of the plan for the drawn leaves and the macro (R15, R16), of the wake sequence and the larger pair (R17 to R23), and of the plan for the 1.2 V variant `gigbuf_lv` (R24 to R27) added the rows below them. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -142,4 +142,23 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - low
      - Miller capacitors from 59 to 53 um a side (about 4.2 pF each), which holds both edges at 5 V/us or more at every corner, ss_cold being the tightest.
      - The settle bench prints both edges' slew at every corner (row settling).
-
+   * - R24
+     - ``gigbuf_lv``: where both pairs conduct, the input stage's gm doubles but the cascodes' does not. With tails of 2 x 20 uA and branches of 2 x 20 uA the pairs give about 490 uS against about 680 uS of summed cascode gm, so the gain margin at vdd/2 falls to 3 to 4 dB.
+     - high
+     - Tails of 2 x 10 uA, branches of 2 x 30 uA (35 uA in the sinks and the mirror), pairs near 0.1 uA/um and cascodes near weak inversion, with 5.9 pF of Miller capacitance in all.
+     - ``bench/lv/stability.spice`` at 0.15 V, vdd/2 and vdd - 0.15 V in, both modes, 5 and 30 pF, prints ``gain_margin_db`` at every -180 degree crossing (row gain_margin of ``signoff/gigbuf_lv.toml``, every corner). vdd/2 is the worst level, 11.5 dB at tt with 30 pF. The headroom deck (``make review-lv``) prints the output-branch cascodes' summed gm over both pairs', 4.7 to 5.0 at vdd/2 over the five corners (budget at least 4).
+   * - R25
+     - ``gigbuf_lv``: a sparse output PMOS starves the mirror, swap switch and PMOS cascode above ``gp`` at ff, 105 C and 0.25 V out, and the gain there collapses.
+     - high
+     - The output PMOS is 60/0.5 um for 60 uA, and the floating PMOS, its copy and the floating pair run sparse. Not enough yet, as the headroom deck shows.
+     - ``make review-lv`` runs the headroom deck at every corner at 0.25 V, vdd/2 and vdd - 0.25 V out. At ff_hot and 0.25 V out the output-side PMOS cascode is 77 mV short of saturation and the NMOS cascodes 34 to 50 mV short, and row dc_gain reads 49.7 dB there. Both stay open in ``signoff/pending`` for the next pass.
+   * - R26
+     - ``gigbuf_lv``: the NMOS pair landed on the uncrossed mirror node gives positive feedback wherever it conducts, and the follower latches.
+     - medium
+     - The NMOS pair's drains land crossed on the mirror drains, the device on ``ga`` on ``mb`` and the one on ``gb`` on ``ma``, between the mirror and its swap switches.
+     - Row function_tt (staircase from 0.15 V to vdd - 0.15 V in both modes, 0.23 mV at tt), and row loop_sign, the sign of the open-loop gain at 1 Hz in both modes at 0.25 V, vdd/2 and vdd - 0.25 V out. The planted fault ``tests/faults/lv_nmos_pair_uncrossed.patch`` lands the drains uncrossed, and function_tt then reads 1041 mV.
+   * - R27
+     - ``gigbuf_lv``: an offset level at 0.3 V in was meant as the PMOS pair alone, but the NMOS pair turns on near 0.29 V at tt and lower at the hot corners, so no level isolated one pair.
+     - medium
+     - Offset and readback at 0.15 V, vdd/2 and vdd - 0.15 V in, with both tail currents printed at each level.
+     - ``bench/lv/offset.spice`` prints ``ptail_ua`` and ``ntail_ua`` beside every sample (rows offset_3sigma and testmode_readback, every corner). At ss_cold the NMOS tail carries 0.3 uA at 0.15 V in and the PMOS tail 1 nA at vdd - 0.15 V, so each end is one pair alone. At ff_hot the NMOS tail still carries 7.2 of its 13.5 uA at 0.15 V in, and the PMOS tail 0.8 uA at vdd - 0.15 V, so there neither end is one pair alone. The overlap deck (``make review-lv``) gives the range where both tails carry at least half their current, 0.28 to 0.59 V at ss_cold and 0.13 to 0.74 V at ff_hot.

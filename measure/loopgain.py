@@ -9,8 +9,15 @@ import numpy as np
 from measure import cli, rawfile
 
 START_PHASE_DEG = 45.0
-CASES = tuple(f"stability_m{mode}_v{level}.raw" for mode in (0, 1) for level in ("0.2", "1.0", "1.6"))
+LEVELS = ("0.2", "1.0", "1.6")
 CASE_NAME = re.compile(r"stability_m(\d+)_v(.+)$")
+
+
+def cases(levels):
+    return tuple(f"stability_m{mode}_v{level}.raw" for mode in (0, 1) for level in levels)
+
+
+CASES = cases(LEVELS)
 
 
 class LoopGainError(ValueError):
@@ -141,13 +148,13 @@ def read_margins(path):
         raise LoopGainError(f"{path}: {error}") from None
 
 
-def measure(run_dir):
+def measure(run_dir, levels=LEVELS):
     """Margins of every stability_*.raw in the run folder, by case name."""
     paths = sorted(run_dir.glob("stability_*.raw"))
     if not paths:
         raise LoopGainError(f"{run_dir}: no stability_*.raw file")
     present = {path.name for path in paths}
-    missing = [name for name in CASES if name not in present]
+    missing = [name for name in cases(levels) if name not in present]
     if missing:
         raise LoopGainError(f"{run_dir}: no {', '.join(missing)}")
     return {path.stem: read_margins(path) for path in paths}
@@ -155,7 +162,13 @@ def measure(run_dir):
 
 def case_name(stem):
     match = CASE_NAME.match(stem)
-    return f"mode {match[1]}, input {match[2]} V" if match else stem
+    if not match:
+        return stem
+    try:
+        float(match[2])
+    except ValueError:
+        return f"mode {match[1]}, input {match[2]}"
+    return f"mode {match[1]}, input {match[2]} V"
 
 
 class Figures:
@@ -195,10 +208,19 @@ def summary(results):
 def main(arguments=None):
     # cli.main prints only the figures, so the plain lines are kept here and
     # printed after them, and only when it succeeded.
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    levels = LEVELS
+    if "--levels" in arguments:
+        at = arguments.index("--levels")
+        if at + 1 >= len(arguments):
+            print("measure.loopgain: error: --levels needs a comma-separated list", file=sys.stderr)
+            return 1
+        levels = tuple(arguments[at + 1].split(","))
+        del arguments[at:at + 2]
     lines = []
 
     def run(run_dir):
-        results = measure(run_dir)
+        results = measure(run_dir, levels)
         lines.extend(summary(results))
         return figures(results)
 

@@ -59,14 +59,28 @@ def operating_point(path):
     return waves["v(in)"][0].item(), waves["v(out)"][0].item()
 
 
-def measure(run_dir):
+def measure(run_dir, vin_match=VIN_MATCH):
     vin_normal, vout_normal = operating_point(run_dir / "offset_normal.raw")
     vin_swapped, vout_swapped = operating_point(run_dir / "offset_swapped.raw")
-    if abs(vin_normal - vin_swapped) > VIN_MATCH:
+    if abs(vin_normal - vin_swapped) > vin_match:
         raise OffsetError(f"v(in) differs between the modes: {vin_normal:.9g} V normal, "
                           f"{vin_swapped:.9g} V swapped")
     return extract(vin_normal, vout_normal, vout_swapped).figures()
 
 
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
+    vin_match = VIN_MATCH
+    if "--vin-match-uv" in arguments:
+        at = arguments.index("--vin-match-uv")
+        try:
+            vin_match = float(arguments[at + 1]) * 1e-6
+        except (IndexError, ValueError):
+            print("measure.offset: error: --vin-match-uv needs a number", file=sys.stderr)
+            return 1
+        del arguments[at:at + 2]
+    return cli.main("measure.offset", lambda run_dir: measure(run_dir, vin_match), arguments)
+
+
 if __name__ == "__main__":
-    sys.exit(cli.main("measure.offset", measure))
+    sys.exit(main())

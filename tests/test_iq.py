@@ -48,3 +48,14 @@ def test_output_devices_outside_gb_out_do_not_count():
 
     with pytest.raises(SpiceError, match="no output"):
         iq.output_fingers(text)
+
+
+def test_lv_output_cell_by_name_and_flavour():
+    text = (iq.Path(__file__).parent / "cases" / "iq_schematic.cir").read_text()
+    text = text.replace("gb_out", "gbl_out").replace("sg13_hv_", "sg13_lv_")
+
+    found = iq.output_fingers(text, "gbl_out", iq.devices("lv"))
+
+    assert found == {"pmos": [("xmop", "sg13_lv_pmos")], "nmos": [("xmon", "sg13_lv_nmos")]}
+    with pytest.raises(SpiceError, match="no output PMOS in gbl_out"):
+        iq.output_fingers(text, "gbl_out", iq.devices("hv"))

@@ -184,3 +184,16 @@ def test_entry_fails_without_figures(sweeps, damage, message, tmp_path):
     assert (result.returncode, result.stdout) == (1, "")
     assert len(result.stderr.splitlines()) == 1 and "error" in result.stderr
     assert re.search(message, result.stderr)
+
+
+def test_entry_takes_named_levels(sweeps, tmp_path):
+    for name in loopgain.cases(("low", "mid", "high")):
+        (tmp_path / name).write_bytes(sweeps["loop_three_pole.cir"])
+
+    plain = decks.entry("measure.loopgain", "--levels", "low,mid,high", tmp_path)
+    missing = decks.entry("measure.loopgain", "--levels", "low,mid,top", tmp_path)
+
+    assert plain.returncode == 0, plain.stderr
+    assert [name for name, _ in figure_lines(plain.stdout)] == ["pm_deg"] * 6 + ["gain_margin_db"] * 6
+    assert "mode 0, input low: unity gain at" in plain.stdout
+    assert missing.returncode == 1 and "no stability_m0_vtop.raw" in missing.stderr

@@ -85,3 +85,14 @@ def test_entry_fails_without_figures(damage, tmp_path):
 
     assert (result.returncode, result.stdout) == (1, "")
     assert len(result.stderr.splitlines()) == 1 and "error" in result.stderr
+
+
+def test_entry_takes_a_wider_input_match(tmp_path):
+    simulate("offset_input_moves.cir", tmp_path)
+
+    strict = entry(tmp_path)
+    wide = entry("--vin-match-uv", "10", tmp_path)
+
+    assert strict.returncode == 1 and "v(in) differs" in strict.stderr
+    assert wide.returncode == 0, wide.stderr
+    assert "vos_mv = 2.53" in wide.stdout

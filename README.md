@@ -129,6 +129,56 @@ Each leaf has its own configuration, `signoff/NAME.toml` (kind analog, one locke
 
 The model bench (`bench/model.py`, row model_settling) runs these four transistor runs at its corner, fits the parameters, and refines slew and sharpness on the model's own run of the fitting step. Slew is set by the time each edge takes to reach 80 %, not by its 20-80 % slope, because a fast falling input pulls the transistors' output down by 0.2 to 0.4 V in the first 10 ns, through the large input pair's capacitance to its common source, and the slope alone left the model up to 31 % slow. It then runs the settle bench's stimulus (0.3 to 1.5 V and back), which served no fit, on the transistors and on the model, and prints the difference of the settling times over the transistors' own, in percent. The limits behind rout can lie a little beyond the rails, because with the tester load they must put the output where the transistors' is.
 
+## gigbuf_lv, the 1.2 V variant
+
+`gigbuf_lv` is the same buffer on sg13_lv MOS at 1.08 to 1.32 V, with the same pins, load and test mode, for inputs from 0.15 V to vdd - 0.15 V. At 1.2 V neither input pair alone covers that range, so an NMOS pair takes the upper part and a PMOS pair the lower part, and both conduct in the middle. The PMOS pair folds into the NMOS sinks as in gigbuf, and the NMOS pair's drains land crossed on the mirror devices' drains, between the mirror and its swap switches, so that the swap that exchanges the mirror's two sides also exchanges the NMOS pair's roles. Both pairs share their gates and one set of gate transmission gates. This is a first cut on the schematic, sized from the sg13_lv curves of `make char` (`build/char/lv`) and made to work at tt, and it has no wake sequence yet: `en` powers it down and up directly.
+
+```
+   ibias --> gbl_bias -- ptail ntail pcas ncas nsink iabp iabn --> all blocks
+   swap ---> gbl_tmctl -- sw swb --> gbl_core, gbl_fold
+   en ----->           -- off offb --> gbl_bias, gbl_out
+
+   in ---> gbl_core: PMOS pair --- fold_a, fold_b ---> gbl_fold (sinks, switches, NMOS cascodes)
+              |      NMOS pair --> ma, mb (crossed)         | dion, gn, cn
+              |  dio, gp, cp                                 v
+              +-------------------> gbl_abctl (floating class-AB pair, stacks)
+                                       |  gp, gn
+                                       v
+                                    gbl_out ---------------------+--> out
+                                       ^  Miller capacitors to cp and cn
+   inm <-------------------------------+-------------------------+  (follower)
+```
+
+| Cell | Contents |
+|---|---|
+| gbl_core | PMOS pair (40/1 um a side) and NMOS pair (40/1 um) with 10 uA tails, four shared gate transmission gates, PMOS load mirror (80/2 um, 35 uA) with its swap switches, PMOS cascodes |
+| gbl_fold | NMOS sinks (70/4 um, 35 uA), their swap switches, NMOS cascodes (160/2 um, 30 uA) |
+| gbl_abctl | floating class-AB pair and floating source, translinear stacks at 5 uA |
+| gbl_out | output PMOS 60/0.5 um and NMOS 8/1 um at 56 uA, two 3.0 pF MIM Miller capacitors, power-down pulls |
+| gbl_bias | bench current diode, the tail, sink and cascode bias lines from 5 uA legs, power-down switches |
+| gbl_tmctl | `en` and `swap` pin buffers with weak pull-downs |
+
+Its rows are the project's own, in `signoff/gigbuf_lv.toml`, since the specification gives limits only for the 3.3 V buffer. Once met they are never eased. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C), ff_cold (1.32 V, 0 C) and ff_hot (1.08 V, 105 C). The figures below come from `signoff run signoff/gigbuf_lv.toml` on the schematic, as run in `make check`. Offset and readback are taken at 0.15 V, vdd/2 and vdd - 0.15 V in with 30 fixed-seed mismatch samples, and the gain at 0.25 V, vdd/2 and vdd - 0.25 V out.
+
+| Row | Limit | tt | Worst, where |
+|---|---|---|---|
+| Staircase 0.15 V to vdd - 0.15 V, both modes, settled error (function_tt) | at most 1 mV | 0.23 mV | |
+| The same at every corner (function) | at most 1 mV | 0.23 mV | 1.19 mV, ff_hot (missed) |
+| Input offset, 3-sigma | at most 6 mV | 4.45 mV | 4.91 mV, ff_hot, vdd - 0.15 V |
+| Test-mode readback error, every sample | within 0.5 mV | 0.35 mV | 1.40 mV, ff_hot, 0.15 V (missed) |
+| Open-loop DC gain, both modes | at least 75 dB | 66.5 dB | 49.7 dB, ff_hot, 0.25 V out (missed) |
+| Sign of the open-loop gain, both modes | positive | positive | positive at every corner |
+| Phase margin, 5 and 30 pF, both modes, three inputs | at least 55 deg | 63.3 deg | 47.7 deg, ff_hot, 30 pF (missed) |
+| Gain margin, same cases | at least 10 dB | 11.5 dB | 10.6 dB, ff_cold, 30 pF |
+| Settling of a 0.25 V to vdd - 0.25 V step and return, to 1 mV | at most 1.5 us | 0.289 us | 0.338 us, ss_hot |
+| Supply current, in and out at vdd/2 | at most 300 uA | 203.9 uA | tt only |
+| Output quiescent current over typical | 0.5 to 2 | 1 | 0.76, ss_cold |
+| Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.008 mV | 0.015 mV, ss_hot |
+
+The missed rows stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN. They all come back to the summing stacks. The sg13_lv NMOS reaches a gm/gds of only 20 to 27 at the Vds that the stack under `gn` leaves it, which holds the gain near 75 dB at tt, and at ff_hot the output-side PMOS cascode above `gp` and the NMOS cascodes leave saturation by up to 80 mV (R25). The readback error there is the load's share of `out` over that low gain, the same in both modes. A planted fault, `tests/faults/lv_nmos_pair_uncrossed.patch`, lands the NMOS pair's drains uncrossed, and function_tt then reads 1041 mV.
+
+`make sim-lv` runs every bench of the 1.2 V buffer at tt. Outside CI, `make review-lv` runs the headroom deck (Vds - Vdsat of every stacked device and the cascodes' gm over both pairs' gm, at 0.25 V, vdd/2 and vdd - 0.25 V out) and the overlap deck (the input range where both tails carry at least half their current) at every corner. At ss_cold both pairs conduct from 0.28 to 0.59 V in.
+
 ## Getting started
 
 The project needs these tools on the machine, which it does not install:
@@ -148,24 +198,26 @@ make layout     # draw the six leaves and check them, then the macro, its LEF an
 make extract    # the extracted leaves and macro into build/extracted, and doc/wiring.md
 make model      # the Verilog-A model, build/model/gigbuf.osdi
 make check      # the tests, the layout, the model, then signoff run on every configuration
+make sim-lv     # the 1.2 V buffer at the typical corner, bench by bench
+make review-lv  # outside CI: headroom and input overlap of the 1.2 V buffer at every corner
 make crossings  # outside CI: range crossings and headroom into doc/crossings.md
 make review     # outside CI: small-step ringing and the offset split by mismatch group
 make testmode   # outside CI: tester readout, 200 samples a corner, into doc/testmode.md
 make datasheet  # outside CI: doc/datasheet.md from the last sign-off runs and the records
 ```
 
-`make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char`. One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`, with the six leaves extracted, or on the schematic with `--schematic`.
+`make check` is the test command of CI (`.ci/run`). `make char` plots the device curves used for sizing into `build/char` (sg13_hv) and `build/char/lv` (sg13_lv). One bench at one corner runs with `signoff sim signoff/gigbuf.toml BENCH --corner tt`, with the six leaves extracted, or on the schematic with `--schematic`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, plus `gb_amp` (loop open) and `gigbuf` (follower) |
-| `bench/` | ngspice testbenches, and the iq and model command benches (the model's own decks in `bench/model/`) |
+| `spice/` | one hand-written subcircuit a block, plus `gb_amp` (loop open) and `gigbuf` (follower), and the same for the 1.2 V buffer (`gbl_*`, `gigbuf_lv`) |
+| `bench/` | ngspice testbenches, and the iq and model command benches (the model's own decks in `bench/model/`, the 1.2 V buffer's benches in `bench/lv/`) |
 | `model/` | the Verilog-A model and its subcircuit wrapper |
 | `measure/` | offset extractor, settling-time finder, small-step overshoot, loop-gain margins, noise contributors, model fit, raw-file and figure readers |
 | `layout/` | one drawing script a leaf, the macro's script and its LEF script, the shared shapes, the own rule script and the wiring record |
-| `crossings/` | the configuration and scripts of the range crossings |
+| `crossings/` | the configurations and scripts of the range crossings and of the 1.2 V buffer's headroom and overlap decks |
 | `testmode/` | the tester readout, run outside CI |
 | `datasheet/` | the datasheet generator and its noise sweep |
 | `char/` | device characterization for sizing |

@@ -299,3 +299,31 @@ In the first full sign-off with every leaf drawn, two of the five planted faults
 ## Hysteresis deck at ss_cold
 
 `make crossings` with the six leaves extracted ran every row at the crossings, but the hysteresis deck stopped at ss_cold 43.5 us in, on 'timestep too small' at `ibias`, as `en` fell through the trigger and `off` began to short the bench diode. The same deck with trapezoidal integration in place of gear finished there in a scratch copy of the run (1.88 V rising, 1.02 V falling, 0.86 V of hysteresis), but it was not rerun at the other corners, so the committed deck and the record still use gear and the item stays open in `signoff/pending`.
+
+## gigbuf_lv first cut
+
+These notes come from operating points and `signoff sim signoff/gigbuf_lv.toml BENCH --corner tt` runs on the schematic while the first cut was sized, and from the full `signoff run signoff/gigbuf_lv.toml` afterwards.
+
+### Tail and sink copies at another finger width
+
+The first operating point at tt had the sinks at 46 uA where a seventh-size copy asked for 37.5 uA, and the output stage at 74 uA for 60 uA. The copies were single narrow fingers beside wide-fingered devices, and the sg13_lv threshold moves with finger width. Every copy now uses the finger width of the device it copies (5 um fingers for the sinks and their copies), and the translinear copies were trimmed by width, which brought the sinks to 40 uA and the output to 56 to 61 uA at tt.
+
+### PMOS tail in triode at vdd/2
+
+The 10 uA PMOS tail at 8/2 um had 0.23 V of Vdsat and 0.20 V across it at vdd/2 in. At 20/1 um its Vdsat is 0.15 V and it keeps 51 mV at tt. It still leaves saturation near the top of the input range, where the PMOS pair turns off anyway.
+
+### Open-loop gain held by the NMOS summing stack
+
+The first cut read 60 to 67 dB of open-loop gain at tt. An AC probe of `gp` showed 54 dB in the first stage and 19 dB in the output stage, whose gain the 10 kOhm load fixes. The PMOS side of the summing node was near 8 MOhm, but the NMOS side only near 1 MOhm, because sg13_lv NMOS devices read a gm/gds of 16 to 27 at the 0.15 to 0.25 V that the stack under `gn` leaves them, even at L = 2 um (the `make char` tables give 24 at L = 1 um and gm/Id = 15 with 0.3 V of Vds). Longer sinks (35/1 to 70/4 um), cascodes at 160/2 um, a PMOS mirror at 80/2 um and PMOS cascodes at 120/1 um, and an output NMOS of 8/1 um, which lifts `gn` from 0.39 to 0.45 V, brought the gain to 74.6 dB at vdd/2. Giving the NMOS cascodes 60 mV more Vds by a lower sink voltage moved it by less than 0.5 dB, so that was taken back. The row stays open, with the gain at the range ends and at ff_hot, for the pass over the corners.
+
+### Gain margin where both pairs conduct
+
+With 2.5 pF Miller capacitors and the larger NMOS cascodes, the gain margin at vdd/2 with 30 pF fell to 9.99 dB at tt and the phase margin to 56 deg, the case R24 describes. Capacitors of 3.0 pF each (5.9 pF in all) bring them to 11.5 dB and 63.3 deg. The cascodes' summed gm is 4.7 to 5.0 times both pairs' at vdd/2 over the corners.
+
+### Input moving between the modes at 105 C
+
+In the first full run one offset sample at ff_hot gave no figure, because `in` differed by 1.4 uV between the two modes and the offset extractor refuses more than 1 uV. At 105 C the thin-oxide gates and the gate switches draw a few nA through the 1 kOhm source, and that current changes with the mode. The 1.2 V offset bench now allows 10 uV (`--vin-match-uv 10`), far below the 0.5 mV readback limit, and the 3.3 V buffer keeps 1 uV.
+
+### Power-up and swap as waveforms
+
+`out` was plotted over the startup bench and over the staircase at tt, ss_cold and ff_hot, from scratch runs of the committed decks. Through the swap at the top level `out` moves by -3.4 to +2.6 mV at tt and -6.4 to +4.7 mV at ss_cold and settles within the 2 us step. While the supply ramps, `out` rises above the input by up to 57 mV at tt, 38 mV at ff_hot and 107 mV at ss_cold, with vdd between 0.38 and 0.57 V, as the bias comes up, and then follows. No row covers a supply ramp's excursion. The wake sequence of gigbuf, planned for a later pass, is the expected fix.
