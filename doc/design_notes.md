@@ -327,3 +327,7 @@ In the first full run one offset sample at ff_hot gave no figure, because `in` d
 ### Power-up and swap as waveforms
 
 `out` was plotted over the startup bench and over the staircase at tt, ss_cold and ff_hot, from scratch runs of the committed decks. Through the swap at the top level `out` moves by -3.4 to +2.6 mV at tt and -6.4 to +4.7 mV at ss_cold and settles within the 2 us step. While the supply ramps, `out` rises above the input by up to 57 mV at tt, 38 mV at ff_hot and 107 mV at ss_cold, with vdd between 0.38 and 0.57 V, as the bias comes up, and then follows. No row covers a supply ramp's excursion. The wake sequence of gigbuf, planned for a later pass, is the expected fix.
+
+## Sign-off time and the KLU solver
+
+With the 1.2 V buffer's run added beside the others, a clean `.ci/run` took 29 min 8 s, against a 30 min limit. The buffer's own run sets that time: 1066 s of rows and 639 s of planted faults, which signoff runs one simulation at a time each, so the Miller capacitor fault's eight stability runs (about 80 s each, almost all of it in the twelve operating points) and the wake fault's four wake runs follow one another. Runs copied from that CI were timed again with `.options klu` added. The operating point of the offset bench at ss_cold took 5.9 s in place of 9.5 s, and the stability, staircase and wake runs took 15 to 20 % less time. They gave the same figures: the staircase error to 0.03 nV, the wake time exactly and its excursion to 0.4 uV, and every margin of the stability runs, gb_fold's own included, to the printed digit. Every configuration now asks for KLU in its `[spice]` options. A shorter transient operating point (10 us in place of 40 us) for gb_fold's own stability runs moved the margins by at most 0.002 dB and saved another 30 %, but it was tried at ss_cold only, so the 40 us stays.
