@@ -112,12 +112,14 @@ test: $(PYTHON)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q
 
 # The buffer's run is the longest, so the drawn cells', the macro's and the 1.2 V buffer's runs go
-# beside it, one at a time, and its log follows theirs. Every configuration runs even after one fails,
-# and the target fails if any did.
+# beside it, one at a time, and its log follows theirs. They run at a lower priority, because the
+# buffer's planted faults run one simulation at a time once its rows are done, and the sooner its
+# rows finish the sooner CI does. Every configuration runs even after one fails, and the target
+# fails if any did.
 check: test layout model
 	@mkdir -p build; status=0; \
 	signoff run $(CONFIG) > build/check-gigbuf.log 2>&1 & buffer=$$!; \
-	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(LV_CONFIG); do signoff run $$config || status=1; done; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(LV_CONFIG); do nice -n 10 signoff run $$config || status=1; done; \
 	wait $$buffer || status=1; cat build/check-gigbuf.log; exit $$status
 
 clean:
