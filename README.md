@@ -149,10 +149,10 @@ The model bench (`bench/model.py`, row model_settling) runs these four transisto
    inm <-------------------------------+-------------------------+  (follower)
 ```
 
-| Cell | Contents |
+| Cell | Contents (currents at tt) |
 |---|---|
-| gbl_core | PMOS pair (40/1 um a side) and NMOS pair (40/1 um) with 10 uA tails, four shared gate transmission gates, PMOS load mirror (80/2 um, 35 uA) with its swap switches, PMOS cascodes |
-| gbl_fold | NMOS sinks (70/4 um, 35 uA), their swap switches, NMOS cascodes (160/2 um, 30 uA) |
+| gbl_core | PMOS pair (40/1 um a side) and NMOS pair (40/1 um) with tails of 11 and 12 uA, four shared gate transmission gates, PMOS load mirror (80/2 um, 40 uA) with its swap switches, PMOS cascodes (120/1 um, 35 uA) |
+| gbl_fold | NMOS sinks (70/4 um, 40 uA), their swap switches, NMOS cascodes (160/2 um, 35 uA) |
 | gbl_abctl | floating class-AB pair and floating source, translinear stacks at 5 uA |
 | gbl_out | output PMOS 60/0.5 um and NMOS 8/1 um at 56 uA, two 3.0 pF MIM Miller capacitors, power-down pulls |
 | gbl_bias | bench current diode, the tail, sink and cascode bias lines from 5 uA legs, power-down switches |

@@ -331,3 +331,7 @@ In the first full run one offset sample at ff_hot gave no figure, because `in` d
 ## Sign-off time and the KLU solver
 
 With the 1.2 V buffer's run added beside the others, a clean `.ci/run` took 29 min 8 s, against a 30 min limit. The buffer's own run sets that time: 1066 s of rows and 639 s of planted faults, which signoff runs one simulation at a time each, so the Miller capacitor fault's eight stability runs (about 80 s each, almost all of it in the twelve operating points) and the wake fault's four wake runs follow one another. Runs copied from that CI were timed again with `.options klu` added. The operating point of the offset bench at ss_cold took 5.9 s in place of 9.5 s, and the stability, staircase and wake runs took 15 to 20 % less time. They gave the same figures: the staircase error to 0.03 nV, the wake time exactly and its excursion to 0.4 uV, and every margin of the stability runs, gb_fold's own included, to the printed digit. Every configuration now asks for KLU in its `[spice]` options. A shorter transient operating point (10 us in place of 40 us) for gb_fold's own stability runs moved the margins by at most 0.002 dB and saved another 30 %, but it was tried at ss_cold only, so the 40 us stays.
+
+### The stack above gp at ff, 105 C
+
+At ff_hot with 0.25 V out the output PMOS carries 36 uA at 0.323 V of Vsg, so it meets the plan's target of about 0.3 V (R25). The stack above `gp` still does not fit: the model's Vdsat at 105 C is 0.20 V for the mirror and 0.16 V for the PMOS cascode, which with the 7 mV swap switch is more than the 0.32 V there, and the output-side cascode sits 77 mV out of saturation. A scratch copy with the mirror and the PMOS cascodes twice as wide (160/2 and 200/1 um) brought their Vdsat only to 0.17 and 0.15 V, because both are already near weak inversion, and the PMOS cascode bias then left the cascode 87 mV short. It was not kept. The stack needs about 0.42 V of Vsg on the output PMOS at its smallest current at ff_hot, which is for the pass over the corners.
