@@ -150,7 +150,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R25
      - ``gigbuf_lv``: a sparse output PMOS starves the mirror, swap switch and PMOS cascode above ``gp`` at ff, 105 C and 0.25 V out, and the gain there collapses.
      - high
-     - The output PMOS is 60/0.5 um for 60 uA, and the floating PMOS, its copy and the floating pair run sparse. Not enough yet, as the headroom deck shows.
+     - The output PMOS is 60/0.5 um for 56 uA at tt and holds 0.323 V of Vsg at its smallest current at ff_hot (36 uA), the planned 0.3 V, and the floating PMOS, its copy and the floating pair run sparse. This is not enough: at 105 C the mirror and the PMOS cascode need 0.20 and 0.16 V of Vdsat, so the output PMOS needs about 0.42 V there (design notes).
      - ``make review-lv`` runs the headroom deck at every corner at 0.25 V, vdd/2 and vdd - 0.25 V out. At ff_hot and 0.25 V out the output-side PMOS cascode is 77 mV short of saturation and the NMOS cascodes 34 to 50 mV short, and row dc_gain reads 49.7 dB there. Both stay open in ``signoff/pending`` for the next pass.
    * - R26
      - ``gigbuf_lv``: the NMOS pair landed on the uncrossed mirror node gives positive feedback wherever it conducts, and the follower latches.
