@@ -46,10 +46,11 @@ sim-lv: $(PYTHON)
 	done
 
 # outside CI: Vds - Vdsat of every stacked device of the 1.2 V buffer at 0.25 V, vdd/2 and vdd - 0.25 V
-# out, and the input range where both pairs conduct, at every corner
+# out, the input range where both pairs conduct, and out through an en ramp, at every corner
 review-lv: $(PYTHON)
 	signoff sim crossings/gigbuf_lv.toml headroom --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --at level=-1,0,1
 	signoff sim crossings/gigbuf_lv.toml overlap --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic
+	signoff sim crossings/gigbuf_lv.toml enramp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --at level=-1,0,1
 
 # the drawn leaves, the project's own rule script on each, their pictures, then the macro with its
 # LEF abstract and a schematic that holds the whole hierarchy for its LVS, without gb_amp's estimated

@@ -177,7 +177,7 @@ Its rows are the project's own, in `signoff/gigbuf_lv.toml`, since the specifica
 
 The missed rows stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN. They all come back to the summing stacks. The sg13_lv NMOS reaches a gm/gds of only 20 to 27 at the Vds that the stack under `gn` leaves it, which holds the gain near 75 dB at tt, and at ff_hot the output-side PMOS cascode above `gp` and the NMOS cascodes leave saturation by up to 80 mV (R25). The readback error there is the load's share of `out` over that low gain, the same in both modes. A planted fault, `tests/faults/lv_nmos_pair_uncrossed.patch`, lands the NMOS pair's drains uncrossed, and function_tt then reads 1041 mV.
 
-`make sim-lv` runs every bench of the 1.2 V buffer at tt. Outside CI, `make review-lv` runs the headroom deck (Vds - Vdsat of every stacked device and the cascodes' gm over both pairs' gm, at 0.25 V, vdd/2 and vdd - 0.25 V out) and the overlap deck (the input range where both tails carry at least half their current) at every corner. At ss_cold both pairs conduct from 0.28 to 0.59 V in.
+`make sim-lv` runs every bench of the 1.2 V buffer at tt. Outside CI, `make review-lv` runs the headroom deck (Vds - Vdsat of every stacked device and the cascodes' gm over both pairs' gm, at 0.25 V, vdd/2 and vdd - 0.25 V out), the overlap deck (the input range where both tails carry at least half their current) and an `en` ramp at every corner. At ss_cold both pairs conduct from 0.28 to 0.59 V in. Without a wake sequence, `out` kicks by up to 0.56 V when the buffer turns on, which is an open item.
 
 ## Getting started
 

@@ -326,7 +326,9 @@ In the first full run one offset sample at ff_hot gave no figure, because `in` d
 
 ### Power-up and swap as waveforms
 
-`out` was plotted over the startup bench and over the staircase at tt, ss_cold and ff_hot, from scratch runs of the committed decks. Through the swap at the top level `out` moves by -3.4 to +2.6 mV at tt and -6.4 to +4.7 mV at ss_cold and settles within the 2 us step. While the supply ramps, `out` rises above the input by up to 57 mV at tt, 38 mV at ff_hot and 107 mV at ss_cold, with vdd between 0.38 and 0.57 V, as the bias comes up, and then follows. No row covers a supply ramp's excursion. The wake sequence of gigbuf, planned for a later pass, is the expected fix.
+`out` was plotted over the startup bench and over the staircase at tt, ss_cold and ff_hot, from scratch runs of the committed decks. Through the swap at the top level `out` moves by -3.4 to +2.6 mV at tt and -6.4 to +4.7 mV at ss_cold and settles within the 2 us step. While the supply ramps, `out` rises above the input by up to 57 mV at tt, 38 mV at ff_hot and 107 mV at ss_cold, with vdd between 0.38 and 0.57 V, as the bias comes up, and then follows. No row covers a supply ramp's excursion.
+
+The en ramp deck (`bench/lv/enramp.spice`, run by `make review-lv`) raises `en` over 20 us and lowers it again, and measures `out` against the span between the load's vdd/2 and the input. When `off` falls, `out` kicks up by 0.52 V at tt and vdd/2 in and then down by 0.29 V, and settles within about 0.3 us, with the supply peaking at 434 uA. Over the five corners and the three inputs the kick reaches 559 mV up (ff_cold) and 365 mV down (ff_hot). Every bias line and both output gates are released at the same instant, so the output stage turns on before the loop can follow, which is what gigbuf's wake sequence was built to prevent (R17). The wake sequence is planned for a later pass, so the excursion stands in `signoff/pending`.
 
 ## Sign-off time and the KLU solver
 
