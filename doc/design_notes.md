@@ -337,3 +337,7 @@ With the 1.2 V buffer's run added beside the others, a clean `.ci/run` took 29 m
 ### The stack above gp at ff, 105 C
 
 At ff_hot with 0.25 V out the output PMOS carries 36 uA at 0.323 V of Vsg, so it meets the plan's target of about 0.3 V (R25). The stack above `gp` still does not fit: the model's Vdsat at 105 C is 0.20 V for the mirror and 0.16 V for the PMOS cascode, which with the 7 mV swap switch is more than the 0.32 V there, and the output-side cascode sits 77 mV out of saturation. A scratch copy with the mirror and the PMOS cascodes twice as wide (160/2 and 200/1 um) brought their Vdsat only to 0.17 and 0.15 V, because both are already near weak inversion, and the PMOS cascode bias then left the cascode 87 mV short. It was not kept. The stack needs about 0.42 V of Vsg on the output PMOS at its smallest current at ff_hot, which is for the pass over the corners.
+
+### Off state
+
+The same en ramp runs, read while `en` is low, put the supply current beyond the 10 uA bench current (which the `ibias` switch takes to vss) at 32 nA at tt, 7 nA at ss_cold and 1.24 uA at ff_hot, where the thin-oxide devices leak at 105 C. The 1.2 V buffer has no off-state row yet. The 3.3 V buffer's own row allows 1 uA, so the lv buffer would miss it at ff_hot as it stands.
