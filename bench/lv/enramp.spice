@@ -38,8 +38,12 @@ let below = span_low - v(out)
 let excursion_up_mv = maximum(above)*1e3
 let excursion_down_mv = maximum(below)*1e3
 meas tran idd_on avg i(vdd) from=35u to=40u
+
+* off, beyond the 10 uA bench current that the ibias switch takes to vss
+meas tran idd_off avg i(vdd) from=1u to=4u
+let off_supply_na = (-idd_off - 10e-6)*1e9
 let supply_peak_ua = -minimum(i(vdd))*1e6
 let supply_on_ua = -idd_on*1e6
-print excursion_up_mv excursion_down_mv supply_peak_ua supply_on_ua
+print excursion_up_mv excursion_down_mv supply_peak_ua supply_on_ua off_supply_na
 .endc
 .end

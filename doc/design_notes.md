@@ -340,4 +340,4 @@ At ff_hot with 0.25 V out the output PMOS carries 36 uA at 0.323 V of Vsg, so it
 
 ### Off state
 
-The same en ramp runs, read while `en` is low, put the supply current beyond the 10 uA bench current (which the `ibias` switch takes to vss) at 32 nA at tt, 7 nA at ss_cold and 1.24 uA at ff_hot, where the thin-oxide devices leak at 105 C. The 1.2 V buffer has no off-state row yet. The 3.3 V buffer's own row allows 1 uA, so the lv buffer would miss it at ff_hot as it stands.
+The en ramp deck also prints the supply current while `en` is low, beyond the 10 uA bench current that the `ibias` switch takes to vss: 32 nA at tt, 7 nA at ss_cold, 48 to 52 nA at ff_cold, 156 to 160 nA at ss_hot and 1.24 to 1.25 uA at ff_hot, where the thin-oxide devices leak at 105 C. The 1.2 V buffer has no off-state row yet. The 3.3 V buffer's own row allows 1 uA, so the lv buffer would miss it at ff_hot as it stands.
