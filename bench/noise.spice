@@ -28,6 +28,8 @@ vload load 0 1.65
 .options reltol=1e-4 gshunt=1e-10
 .control
 set num_threads=1
+* ngspice's .noise refuses the KLU solver that the sign-off configurations ask for
+option sparse
 noise v(out) vsrc lin 1 10k 10k 1
 setplot noise1
 let en_10k_nv = inoise_spectrum*1e9

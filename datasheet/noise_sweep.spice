@@ -21,6 +21,8 @@ vload load 0 1.65
 .options reltol=1e-4 gshunt=1e-10
 .control
 set num_threads=1
+* ngspice's .noise refuses the KLU solver that the sign-off configurations ask for
+option sparse
 noise v(out) vsrc dec 10 10 10meg
 setplot noise1
 * ngspice measures no noise plot, so the points are taken by index, ten a decade from 10 Hz
