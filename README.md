@@ -77,7 +77,7 @@ Rows are judged at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C), ss_cold 
 | Start-up, error 20 us after a 10 us supply ramp | at most 1 mV | 0.0054 mV | ss_hot |
 | Model against transistors, settling time | within 15% | 12.8% | ff_cold |
 | Powered down, current into vdd, en and swap | at most 1 uA | 0.0035 uA | ss_hot |
-| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.23 nA | ss_hot |
+| Powered down, current into out at 0, 1.65 V and vdd | at most 100 nA | 0.25 nA | ss_hot |
 | Wake from en rising, to 1 mV | at most 10 us | 1.15 us | ss_hot |
 | Wake, out beyond the span between 1.65 V and its final level | at most 100 mV | 25.7 mV | ss_cold |
 | Input noise at 10 kHz (stretch, from .noise) | at most 30 nV/rtHz | 28.2 nV/rtHz | ss_hot |
