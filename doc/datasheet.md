@@ -53,7 +53,7 @@ Min and Max are the least and the greatest value over every corner, sweep point 
 | Test-mode readback minus normal-mode offset, every sample (`testmode_readback`) | every corner, 30 samples, each one, 120 values | -0.009819 | 0.05282 | 0.05668 | mV | -0.5 to 0.5 | met | six leaves extracted | sign-off |
 | Open-loop DC gain at 0.3, 1.0 and 1.6 V output (`dc_gain`) | every corner, vout 0.3, 1.0, 1.6, 12 values | 96.28 | 99.76 | 105.6 | dB | at least 75 | met | six leaves extracted | sign-off |
 | Follower phase margin with 5 pF and with 30 pF (`phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.52 | 63.28 | 68.32 | deg | at least 55 | met | six leaves extracted | sign-off |
-| Follower gain margin with 5 pF and with 30 pF (`gain_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 22.62 | 22.81 | 27.84 | dB | at least 10 | met | six leaves extracted | sign-off |
+| Follower gain margin with 5 pF and with 30 pF (`gain_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 47 values | 22.62 | 22.81 | 27.84 | dB | at least 10 | met | six leaves extracted | sign-off |
 | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV (`settling`) | every corner, 4 values | 0.2334 | 0.2645 | 0.313 | us | at most 1.5 | met | six leaves extracted | sign-off |
 | Supply current, input and output at 1.65 V (`supply_current`) | tt only, 1 value | 410.2 | 410.2 | 410.2 | uA | at most 500 | met | six leaves extracted | sign-off |
 | Output quiescent current over its value at the typical corner (`iq_spread`) | every corner, 4 values | 0.9069 | 1 | 1.116 | ratio | 0.5 to 2 | met | six leaves extracted | sign-off |
@@ -65,15 +65,15 @@ Min and Max are the least and the greatest value over every corner, sweep point 
 | Input noise at 10 kHz, estimated from .noise (`noise_10k`) | every corner, 4 values | 20.18 | 22.41 | 28.23 | nV/rtHz | at most 30 | met (stretch) | six leaves extracted | sign-off |
 | Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.718 | -1.613 | 1.587 | mV | -3 to 3 | met (stretch) | schematic | schematic offset |
 | Untrimmed input offset, 3-sigma of fixed-seed mismatch (`offset_3sigma_stretch`) | every corner, 30 samples, mean and 3-sigma, 8 values | -1.396 | 1.417 | 1.462 | mV | -3 to 3 | met (stretch) | six leaves extracted | sign-off |
-| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | every corner, 4 values | 0.002367 | 0.00263 | 0.003499 | uA | at most 1 (own) | met | six leaves extracted | sign-off |
-| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | every corner, 4 values | 0.0001729 | 0.005979 | 0.2312 | nA | at most 100 (own) | met | six leaves extracted | sign-off |
+| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | every corner, 4 values | 0.002373 | 0.002637 | 0.003505 | uA | at most 1 (own) | met | six leaves extracted | sign-off |
+| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | every corner, 4 values | 0.03017 | 0.03757 | 0.2502 | nA | at most 100 (own) | met | six leaves extracted | sign-off |
 | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value (`wake`) | every corner, 4 values | 1.011 | 1.075 | 1.146 | us | at most 10 (own) | met | six leaves extracted | sign-off |
-| out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them (`wake_excursion`) | every corner, 4 values | 6.487 | 6.487 | 25.71 | mV | at most 100 (own) | met | six leaves extracted | sign-off |
+| out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them (`wake_excursion`) | every corner, 4 values | 6.438 | 6.438 | 25.71 | mV | at most 100 (own) | met | six leaves extracted | sign-off |
 | Output error 20 us after a 10 us supply ramp, extracted bias in the schematic buffer (`bias_startup`) | every corner, 4 values | 0.0029 | 0.004 | 0.0054 | mV | at most 1 | met | extracted gb_bias | gb_bias sign-off |
 | Follows a 0.2 to 1.6 V staircase in both modes, worst settled error, extracted pin buffer in the schematic buffer (`tmctl_function`) | every corner, 4 values | 0.006918 | 0.008579 | 0.01205 | mV | at most 1 | met | extracted gb_tmctl | gb_tmctl sign-off |
-| Follower phase margin with 5 pF and with 30 pF, extracted core in the schematic buffer (`core_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.79 | 63.55 | 68.57 | deg | at least 55 | met | extracted core | gb_core sign-off |
-| Follower phase margin with 5 pF and with 30 pF, extracted folding stage in the schematic buffer (`fold_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.29 | 63.17 | 68.34 | deg | at least 55 | met | extracted gb_fold | gb_fold sign-off |
-| Follower phase margin with 5 pF and with 30 pF, extracted class-AB control in the schematic buffer (`abctl_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.39 | 63.25 | 68.44 | deg | at least 55 | met | extracted gb_abctl | gb_abctl sign-off |
+| Follower phase margin with 5 pF and with 30 pF, extracted core in the schematic buffer (`core_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.79 | 63.53 | 68.57 | deg | at least 55 | met | extracted core | gb_core sign-off |
+| Follower phase margin with 5 pF and with 30 pF, extracted folding stage in the schematic buffer (`fold_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 48 values | 60.29 | 63.16 | 68.34 | deg | at least 55 | met | extracted gb_fold | gb_fold sign-off |
+| Follower phase margin with 5 pF and with 30 pF, extracted class-AB control in the schematic buffer (`abctl_phase_margin`) | every corner, cload 5p, 30p, normal and swapped mode, in at 0.2, 1.0, 1.6 V, 47 values | 60.39 | 63.25 | 68.44 | deg | at least 55 | met | extracted gb_abctl | gb_abctl sign-off |
 | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV, extracted output stage in the schematic buffer (`out_settling`) | every corner, 4 values | 0.2325 | 0.263 | 0.3112 | us | at most 1.5 | met | extracted gb_out | gb_out sign-off |
 | 0.3 to 1.5 V step and return through 1 kOhm, 2 ns edges, settled within 1 mV, whole buffer extracted from its own layout (`macro_settling`) | every corner, 4 values | 0.2337 | 0.2644 | 0.3127 | us | at most 1.5 | met | macro extracted | gigbuf_macro sign-off |
 
@@ -101,18 +101,18 @@ The largest noise contributors at ss_hot and 10 kHz on the schematic, referred t
 
 | Run | Command | Netlist | Notes |
 |---|---|---|---|
-| sign-off | `signoff run signoff/gigbuf.toml` | six leaves extracted | verdict PASS, report written 2026-12-26 02:12 |
-| gb_bias sign-off | `signoff run signoff/gb_bias.toml` | extracted gb_bias | verdict PASS, report written 2026-12-26 02:12 |
-| gb_tmctl sign-off | `signoff run signoff/gb_tmctl.toml` | extracted gb_tmctl | verdict PASS, report written 2026-12-26 02:12 |
-| gb_core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-26 02:12 |
-| gb_fold sign-off | `signoff run signoff/gb_fold.toml` | extracted gb_fold | verdict PASS, report written 2026-12-26 02:12 |
-| gb_abctl sign-off | `signoff run signoff/gb_abctl.toml` | extracted gb_abctl | verdict PASS, report written 2026-12-26 02:12 |
-| gb_out sign-off | `signoff run signoff/gb_out.toml` | extracted gb_out | verdict PASS, report written 2026-12-26 02:12 |
-| gigbuf_macro sign-off | `signoff run signoff/gigbuf_macro.toml` | macro extracted | verdict PASS, report written 2026-12-26 02:12 |
-| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 87 s |
+| sign-off | `signoff run signoff/gigbuf.toml` | six leaves extracted | verdict PASS, report written 2026-12-26 06:16 |
+| gb_bias sign-off | `signoff run signoff/gb_bias.toml` | extracted gb_bias | verdict PASS, report written 2026-12-26 06:05 |
+| gb_tmctl sign-off | `signoff run signoff/gb_tmctl.toml` | extracted gb_tmctl | verdict PASS, report written 2026-12-26 06:05 |
+| gb_core sign-off | `signoff run signoff/gb_core.toml` | extracted core | verdict PASS, report written 2026-12-26 06:01 |
+| gb_fold sign-off | `signoff run signoff/gb_fold.toml` | extracted gb_fold | verdict PASS, report written 2026-12-26 06:11 |
+| gb_abctl sign-off | `signoff run signoff/gb_abctl.toml` | extracted gb_abctl | verdict PASS, report written 2026-12-26 06:05 |
+| gb_out sign-off | `signoff run signoff/gb_out.toml` | extracted gb_out | verdict PASS, report written 2026-12-26 06:02 |
+| gigbuf_macro sign-off | `signoff run signoff/gigbuf_macro.toml` | macro extracted | verdict PASS, report written 2026-12-26 06:12 |
+| schematic offset | `signoff sim datasheet/datasheet.toml offset --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 70 s |
 | schematic noise | `signoff sim datasheet/datasheet.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 3 --schematic` | schematic | run by `make datasheet`, 4 s |
 | noise sweep | `signoff sim datasheet/datasheet.toml noise_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 3` | six leaves extracted | run by `make datasheet`, 18 s |
-| supply rejection | `signoff sim datasheet/datasheet.toml psrr --corner tt,ss_hot,ss_cold,ff_cold -j 3` | six leaves extracted | run by `make datasheet`, 33 s |
+| supply rejection | `signoff sim datasheet/datasheet.toml psrr --corner tt,ss_hot,ss_cold,ff_cold -j 3` | six leaves extracted | run by `make datasheet`, 30 s |
 | model levels | `make datasheet` | model | `datasheet/model_settle.py`, 80 edges in 1 s, parameters fitted by the sign-off run's model bench |
 | tester readout | `make testmode` | schematic | Test-mode readback record |
 | range crossings | `make crossings` | six leaves extracted, headroom on the schematic | Range crossings record |
@@ -201,10 +201,10 @@ Each value below is the worst at its corner, from `signoff run signoff/gigbuf.to
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | 0.00263 | 0.0035 | 0.00237 | 0.00305 | uA | at most 1 | met |
-| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | 0.00598 | 0.231 | 0.000173 | 0.0702 | nA | at most 100 | met |
+| Powered down, current into vdd, en and swap together, swap low and high, bench current on and off, 0.2 to 1.6 V in (`off_supply`) | 0.00264 | 0.0035 | 0.00237 | 0.00306 | uA | at most 1 | met |
+| Powered down, current into out held at 0, 1.65 V and vdd, tester load removed (`off_leakage`) | 0.0376 | 0.25 | 0.0302 | 0.0702 | nA | at most 100 | met |
 | en rising fast at 0.2 and 1.6 V in, after 10 us and after 50 ns off, tester load, until out stays within 1 mV of its final value (`wake`) | 1.07 | 1.15 | 1.12 | 1.01 | us | at most 10 | met |
-| out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them (`wake_excursion`) | 6.49 | 16.1 | 25.7 | 10.1 | mV | at most 100 | met |
+| out beyond the span between the load's 1.65 V and its final level, over the fast wakes, a 20 us en ramp at 1.0 V in and the power-downs between them (`wake_excursion`) | 6.44 | 16.1 | 25.7 | 10.1 | mV | at most 100 | met |
 
 ![Wake](datasheet_wake.png)
 

@@ -334,7 +334,7 @@ The en ramp deck (`bench/lv/enramp.spice`, run by `make review-lv`) raises `en` 
 
 With the 1.2 V buffer's run added beside the others, a clean `.ci/run` took 29 min 8 s, against a 30 min limit. The buffer's own run sets that time: 1066 s of rows and 639 s of planted faults, which signoff runs one simulation at a time each, so the Miller capacitor fault's eight stability runs (about 80 s each, almost all of it in the twelve operating points) and the wake fault's four wake runs follow one another. Runs copied from that CI were timed again with `.options klu` added. The operating point of the offset bench at ss_cold took 5.9 s in place of 9.5 s, and the stability, staircase and wake runs took 15 to 20 % less time. They gave the same figures: the staircase error to 0.03 nV, the wake time exactly and its excursion to 0.4 uV, and every margin of the stability runs, gb_fold's own included, to the printed digit. The noise and leakage benches, below, were not among them. Every configuration now asks for KLU in its `[spice]` options.
 
-The first clean CI with KLU passed, but its noise row (a stretch row, which gates nothing) read "not measured": ngspice refuses `.noise` under KLU ('Noise simulation is not (yet) supported'), and the bench printed no figure. The noise bench and the datasheet's noise sweep now switch back to the sparse solver (`option sparse`) just before `.noise`, and the noise at ss_hot reads 28.23 nV/rtHz again with the six leaves extracted. The same CI's off_leakage read 0.250 nA at ss_hot where the sparse solver gives 0.231 nA. The run was repeated at ss_hot with each solver, at the bench's tolerances and at reltol 1e-6 and abstol 1e-13. Each solver gives its own figure at both tolerances. The two differ by 16.5 pA with out at 1.65 V and 30.0 pA with out at vdd, which is 10 pS times the voltage, the bench's own gshunt of 1e-11 S stamped on one more node under KLU. Both figures are far inside the 100 nA limit, and the off-state supply moved only from 3.4988 to 3.5048 nA. Every other row of the buffer and of the drawn cells gave the same worst figure as before. A shorter transient operating point (10 us in place of 40 us) for gb_fold's own stability runs moved the margins by at most 0.002 dB and saved another 30 %, but it was tried at ss_cold only, so the 40 us stays.
+The first clean CI with KLU passed, but its noise row (a stretch row, which gates nothing) read "not measured": ngspice refuses `.noise` under KLU ('Noise simulation is not (yet) supported'), and the bench printed no figure. The noise bench and the datasheet's noise sweep now switch back to the sparse solver (`option sparse`) just before `.noise`, and the noise at ss_hot reads 28.23 nV/rtHz again with the six leaves extracted. The same CI's off_leakage read 0.250 nA at ss_hot where the sparse solver gives 0.231 nA. The run was repeated at ss_hot with each solver, at the bench's tolerances and at reltol 1e-6 and abstol 1e-13. Each solver gives its own figure at both tolerances. The two differ by 16.5 pA with out at 1.65 V and 30.0 pA with out at vdd, which is 10 pS times the voltage, the bench's own gshunt of 1e-11 S stamped on one more node under KLU. Both figures are far inside the 100 nA limit, and the off-state supply moved only from 3.4988 to 3.5048 nA. Every other row of the buffer and of the drawn cells gave the same worst figure as before. The datasheet now counts 47 values where it counted 48 for gain_margin and abctl_phase_margin, because under KLU the two modes of one case gave the same margin to six digits and the report lists a repeated value once. A shorter transient operating point (10 us in place of 40 us) for gb_fold's own stability runs moved the margins by at most 0.002 dB and saved another 30 %, but it was tried at ss_cold only, so the 40 us stays.
 
 ### The stack above gp at ff, 105 C
 
