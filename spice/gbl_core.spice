@@ -2,7 +2,7 @@
 
 .subckt gbl_core vdd vss inp inm sw swb ptail ntail pcas fold_a fold_b dio gp cp
 
-* PMOS pair and tail, 10 uA. The tail is short and wide for a Vdsat near 0.15 V, so that
+* PMOS pair and tail, 11 uA at tt. The tail is short and wide for a Vdsat near 0.15 V, so that
 * the pair reaches as high as it can at 1.08 V.
 XMptail ptail_s ptail vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 XMpa fold_a ga ptail_s vdd sg13_lv_pmos w=40u l=1u ng=8

@@ -306,7 +306,7 @@ These notes come from operating points and `signoff sim signoff/gigbuf_lv.toml B
 
 ### Tail and sink copies at another finger width
 
-The first operating point at tt had the sinks at 46 uA where a seventh-size copy asked for 37.5 uA, and the output stage at 74 uA for 60 uA. The copies were single narrow fingers beside wide-fingered devices, and the sg13_lv threshold moves with finger width. Every copy now uses the finger width of the device it copies (5 um fingers for the sinks and their copies), and the translinear copies were trimmed by width, which brought the sinks to 40 uA and the output to 56 to 61 uA at tt.
+The first operating point at tt had the sinks at 46 uA where a seventh-size copy asked for 37.5 uA, and the output stage at 74 uA for 60 uA. The copies were single narrow fingers beside wide-fingered devices, and the sg13_lv threshold moves with finger width. The sink copies and the PMOS bias legs now use the finger width of the devices they copy (5 um fingers). The translinear copies of the output devices are still single narrow fingers (7 um against the output PMOS's 10 um, 0.8 um against the output NMOS's 2 um), and were trimmed by width instead. Together this brought the sinks to 40 uA and the output to 56 to 61 uA at tt. The NMOS tail's 2/2 um diode is also a single finger beside the tail's 4 um one, and the tail runs at 12 uA where its ratio asks for 11.
 
 ### PMOS tail in triode at vdd/2
 
