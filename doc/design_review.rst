@@ -162,3 +162,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - medium
      - Offset and readback at 0.15 V, vdd/2 and vdd - 0.15 V in, with both tail currents printed at each level.
      - ``bench/lv/offset.spice`` prints ``ptail_ua`` and ``ntail_ua`` beside every sample (rows offset_3sigma and testmode_readback, every corner). At ss_cold the NMOS tail carries 0.3 uA at 0.15 V in and the PMOS tail 1 nA at vdd - 0.15 V, so each end is one pair alone. At ff_hot the NMOS tail still carries 7.2 of its 13.5 uA at 0.15 V in, and the PMOS tail 0.8 uA at vdd - 0.15 V, so there neither end is one pair alone. The overlap deck (``make review-lv``) gives the range where both tails carry at least half their current, 0.28 to 0.59 V at ss_cold and 0.13 to 0.74 V at ff_hot.
+   * - R28
+     - A bench current lost after ``rdy`` rises is not detected, and ``out`` is pulled toward vss.
+     - medium
+     - Circuit unchanged. The README and datasheet, Power-down, say to keep the bench current on until ``en`` is low.
+     - No run covers it.

@@ -57,7 +57,7 @@ With `swap` low the signal input drives the pair device whose drain feeds the ou
 
 A test bus is shared, so a buffer that is not selected must let go of the pad. With `en` low the buffer is off: `gb_bias` shorts `ibias` to vss and pulls every bias line to the rail that turns its devices off, `gb_out` pulls both output gates off, and `out` is at high impedance. The pin has a weak pull-down (4 to 12 uA while the pin is high), so an open pin means off. The `swap` pull-down is turned off with the buffer, so `swap` may be held high while off without drawing current, and the swap switches rest in the normal mode. The bench current keeps flowing into `ibias` while off and goes to vss through the short, so the die's bias spends its 10 uA whether the buffer is on or off.
 
-`en` enters through a Schmitt trigger, so a slow edge switches the buffer once. When `en` rises, the bias lines come up from the bench current, with a 60 uA boost on the sinks' gate line, while `out` stays at high impedance. Until the folding sinks carry 6/7 of their working current, `hold` keeps both output gates and both translinear lines at their rails, clamps both Miller plates, and puts both pair gates on `in`, so that nothing that moves inside the buffer reaches `out`. The ready signal (`rdy`) is a copy of a sink's current against the bench current, so without the bench current the buffer stays at high impedance. Once it rises, the translinear lines ramp up over some 70 ns, the feedback gate moves to `out`, and `out` moves from the load's level to the input without passing either. The wake time and how far `out` goes beyond that span are given below.
+`en` enters through a Schmitt trigger, so a slow edge switches the buffer once. When `en` rises, the bias lines come up from the bench current, with a 60 uA boost on the sinks' gate line, while `out` stays at high impedance. Until the folding sinks carry 6/7 of their working current, `hold` keeps both output gates and both translinear lines at their rails, clamps both Miller plates, and puts both pair gates on `in`, so that nothing that moves inside the buffer reaches `out`. The ready signal (`rdy`) is a copy of a sink's current against the bench current, so if `en` rises before the bench current, the buffer stays at high impedance until the current arrives. A bench current that stops while the buffer is on is not detected, and `out` is then pulled toward vss, so keep the bench current on until `en` is low. Once `rdy` rises, the translinear lines ramp up over some 70 ns, the feedback gate moves to `out`, and `out` moves from the load's level to the input without passing either. The wake time and how far `out` goes beyond that span are given below.
 
 ## Results
 

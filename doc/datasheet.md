@@ -195,7 +195,7 @@ The settle bench at ss_hot on the six leaves extracted and on the Verilog-A mode
 
 With `en` low the buffer is powered down. Every bias line is pulled to the rail that turns its devices off, the bench current into `ibias` is shunted to vss inside the buffer, and both output devices are held off, so `out` is at high impedance and another driver can use the test bus. The bench current may stay on while the buffer is off. It then flows to vss, and it is not counted in the supply current below. An open `en` pin is pulled low, so a buffer that nobody enables stays off. While `en` is low the test-mode switches rest in the normal mode whatever `swap` does. The `swap` pull-down is turned off then, so `swap` held high draws nothing (it is counted below), and an open `swap` pin may float.
 
-`en` enters through a Schmitt trigger, so an edge of any speed switches the buffer once. When it rises, the bias lines come up first while `out` stays at high impedance and both pair gates take `in`. Once the folding sinks carry 6/7 of their working current, a ready signal releases the output and closes the loop, and `out` moves from where the load holds it to the input. Without the bench current the buffer stays at high impedance. The wake time runs from the start of a fast `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final value, at 0.2 and 1.6 V in, after 10 us off and after a 50 ns off pulse, with the tester load. It is longest at ss_hot, 1.15 us. On the way `out` goes at most 25.7 mV beyond the span between the load's 1.65 V and its final level (ss_cold), over those wakes, a 20 us `en` ramp at 1.0 V in and the power-downs between them.
+`en` enters through a Schmitt trigger, so an edge of any speed switches the buffer once. When it rises, the bias lines come up first while `out` stays at high impedance and both pair gates take `in`. Once the folding sinks carry 6/7 of their working current, a ready signal releases the output and closes the loop, and `out` moves from where the load holds it to the input. If `en` rises before the bench current, `out` stays at high impedance until the current arrives. A bench current that stops while the buffer is on is not detected and `out` is then pulled toward vss, so keep the bench current on until `en` is low. The wake time runs from the start of a fast `en` edge (2 ns, through 1 kOhm) until `out` stays within 1 mV of its final value, at 0.2 and 1.6 V in, after 10 us off and after a 50 ns off pulse, with the tester load. It is longest at ss_hot, 1.15 us. On the way `out` goes at most 25.7 mV beyond the span between the load's 1.65 V and its final level (ss_cold), over those wakes, a 20 us `en` ramp at 1.0 V in and the power-downs between them.
 
 Each value below is the worst at its corner, from `signoff run signoff/gigbuf.toml` with the six leaves extracted. These limits are the project's own, since the specification does not state the power-down.
 

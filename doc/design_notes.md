@@ -180,7 +180,7 @@ That plain restart did not go straight to its level. The output rose from the te
 
 ## Wake sequence
 
-`en` now enters through a Schmitt trigger (six sg13_hv devices of L = 2 um). `hold` is `off` or not `rdy`, and it keeps the output gates at their rails, the translinear lines at theirs, both Miller plates clamped, and both pair gates on `in`. The bias legs start with `en`. A 60 uA boost, a ptail mirror switched off by `rdy`, charges nsink. `rdy` comes from a copy of a sink, 7/6 of the replica under its own cascode, mirrored against one bench current, so it rises once the sinks carry 6/7 of their working current. The detector's node is reset by `off` and held low by two long diodes while `en` is high, so a missing bench current leaves the buffer held. When `hold` falls, the output and translinear lines are released and the pair's feedback gate moves to `inm` at once.
+`en` now enters through a Schmitt trigger (six sg13_hv devices of L = 2 um). `hold` is `off` or not `rdy`, and it keeps the output gates at their rails, the translinear lines at theirs, both Miller plates clamped, and both pair gates on `in`. The bias legs start with `en`. A 60 uA boost, a ptail mirror switched off by `rdy`, charges nsink. `rdy` comes from a copy of a sink, 7/6 of the replica under its own cascode, mirrored against one bench current, so it rises once the sinks carry 6/7 of their working current. The detector's node is reset by `off` and held low by two long diodes while `en` is high, so a bench current that is missing when `en` rises leaves the buffer held; one lost after `rdy` has risen is not detected. When `hold` falls, the output and translinear lines are released and the pair's feedback gate moves to `inm` at once.
 
 Every figure in this section is from the wake bench with the internal nodes saved (a scratch copy of `bench/wake.spice` with `save all`), on the schematic with the 320/3 um pair, at tt unless stated.
 
